@@ -1,0 +1,149 @@
+gain_match block bench
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdd_logic vdd_logic 0 {vdd_logic}
+Vss vss 0 0
+
+* PHASE REQUESTS
+Vreq1 req1_l 0 pulse(0 {vdd_logic} 0.5n 1n 1n 99n 400n)
+Vreq2 req2_l 0 pulse(0 {vdd_logic} 100.5n 1n 1n 99n 400n)
+Vreq3 req3_l 0 pulse(0 {vdd_logic} 200.5n 1n 1n 99n 400n)
+Vreq4 req4_l 0 pulse(0 {vdd_logic} 300.5n 1n 1n 99n 400n)
+
+* STEER
+* Three lead-in cycles of d = 1, then one period of the de Bruijn sequence 0000100110101111, in which
+* every pair of successive decisions occurs four times. steer follows d 50 ns into phi1 and not d 50 ns into phi3.
+Vsteer steer_l 0 pwl(
++ 0 0 50n 0 51n {vdd_logic} 250n {vdd_logic} 251n 0 450n 0 451n {vdd_logic} 650n {vdd_logic}
++ 651n 0 850n 0 851n {vdd_logic} 1050n {vdd_logic} 1051n 0 1450n 0 1451n {vdd_logic} 1650n {vdd_logic}
++ 1651n 0 1850n 0 1851n {vdd_logic} 2050n {vdd_logic} 2051n 0 2250n 0 2251n {vdd_logic} 2450n {vdd_logic}
++ 2451n 0 2650n 0 2651n {vdd_logic} 3050n {vdd_logic} 3051n 0 3450n 0 3451n {vdd_logic} 3650n {vdd_logic}
++ 3651n 0 3850n 0 3851n {vdd_logic} 4250n {vdd_logic} 4251n 0 4450n 0 4451n {vdd_logic} 4650n {vdd_logic}
++ 4651n 0 5050n 0 5051n {vdd_logic} 5450n {vdd_logic} 5451n 0 5850n 0 5851n {vdd_logic} 6250n {vdd_logic}
++ 6251n 0 6450n 0 6451n {vdd_logic} 6650n {vdd_logic} 6651n 0 6850n 0 6851n {vdd_logic} 7050n {vdd_logic}
++ 7051n 0 7250n 0 7251n {vdd_logic} 7450n {vdd_logic} 7451n 0)
+
+* CLOCK PATH
+XUR1 vdd vdd_logic vss req1_l req1 req1_b level_up
+XUR2 vdd vdd_logic vss req2_l req2 req2_b level_up
+XUR3 vdd vdd_logic vss req3_l req3 req3_b level_up
+XUR4 vdd vdd_logic vss req4_l req4 req4_b level_up
+XUST vdd vdd_logic vss steer_l steer steer_b level_up
+XPH vdd vss req1 req2 req3 req4 phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b strobe
++ samp1 samp1_b samp2 samp2_b rpre_b rxfer rxfer_b nonoverlap
+Cw_steer steer 0 5f  $ estimate: wire
+Cw_steer_b steer_b 0 5f  $ estimate: wire
+Cstrobe strobe 0 20f  $ estimate: comparator clock devices and wire
+
+* REFERENCES
+Vref1 ref1_source 0 1.5
+Vref2 ref2_source 0 0.3
+Rref1 ref1_source vref1 2k
+Rref2 ref2_source vref2 2k
+
+* PIXEL COLUMN MODELS
+Vpixel_low pixel_low 0 0.3
+Vpixel_mid pixel_mid 0 0.8
+Vpixel_high pixel_high 0 1.3
+Rpixel_low pixel_low gate_low 10k
+Rpixel_mid pixel_mid gate_mid 10k
+Rpixel_high pixel_high gate_high 10k
+Cpixel_low gate_low 0 1p
+Cpixel_mid gate_mid 0 1p
+Cpixel_high gate_high 0 1p
+
+* BLOCKS
+XREF vdd vss vref1 vref2 samp1 samp1_b samp2 samp2_b rpre_b rxfer rxfer_b steer steer_b to_mirror to_x reference_path
+XLOW vdd vss gate_low drain_low phi1_b phi2 phi2_b input_branch
+XMID vdd vss gate_mid drain_mid phi1_b phi2 phi2_b input_branch
+XHIGH vdd vss gate_high drain_high phi1_b phi2 phi2_b input_branch
+
+* MIRROR INPUT
+Vmeter_mirror to_mirror mirror_in 0
+Imirror vdd mirror_in 0.5u
+XMdiode mirror_in mirror_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMcopy copy_drain mirror_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2.4 as=2.4 pd=9.2 ps=9.2
+Vcopy copy_drain 0 0.8
+Cw_mirror_in mirror_in 0 5f  $ estimate: wire
+
+* BUCKET NODES
+Vhold hold 0 0.8
+Vmeter_x to_x x 0
+Cx x 0 1.05p
+Rx x hold 100k
+Vmeter_low drain_low x_low 0
+Cx_low x_low 0 1.05p
+Rx_low x_low hold 100k
+Vmeter_mid drain_mid x_mid 0
+Cx_mid x_mid 0 1.05p
+Rx_mid x_mid hold 100k
+Vmeter_high drain_high x_high 0
+Cx_high x_high 0 1.05p
+Rx_high x_high hold 100k
+
+.control
+save i(vmeter_mirror) i(vmeter_x) i(vmeter_low) i(vmeter_mid) i(vmeter_high) v(mirror_in) v(x) v(xref.source) v(steer) v(samp1) v(samp2) v(rxfer)
+tran 0.1n 7.6u 0 0.5n
+
+* CHARGE PER CYCLE
+compose decision values 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1
+compose previous values 1 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1
+let charge_x = vector(16)
+let charge_mirror = vector(16)
+let residue = vector(16)
+let index = 0
+while index < 16
+  let start = 1.2u + index * 400n
+  let finish = start + 400n
+  let tail_start = start + 255n
+  let tail_end = start + 298n
+  meas tran q_x integ i(vmeter_x) from=$&start to=$&finish
+  meas tran q_mirror integ i(vmeter_mirror) from=$&start to=$&finish
+  meas tran tail_x integ i(vmeter_x) from=$&tail_start to=$&tail_end
+  meas tran tail_mirror integ i(vmeter_mirror) from=$&tail_start to=$&tail_end
+  let charge_x[index] = q_x
+  let charge_mirror[index] = q_mirror
+  let residue[index] = decision[index] * tail_x + (1 - decision[index]) * tail_mirror
+  let index = index + 1
+end
+meas tran q_low integ i(vmeter_low) from=1.2u to=7.6u
+meas tran q_mid integ i(vmeter_mid) from=1.2u to=7.6u
+meas tran q_high integ i(vmeter_high) from=1.2u to=7.6u
+
+* FIT
+* With every pair (previous, decision) present four times, the least-squares fit of
+* q = a + b d + c p + e d p reduces to the four cell means.
+let charge = (charge_x - charge_mirror) / 2
+let mean_00 = mean(charge * (1 - decision) * (1 - previous)) * 4
+let mean_10 = mean(charge * decision * (1 - previous)) * 4
+let mean_01 = mean(charge * (1 - decision) * previous) * 4
+let mean_11 = mean(charge * decision * previous) * 4
+let fit_b = mean_10 - mean_00
+let fit_c = mean_01 - mean_00
+let fit_e = mean_11 - mean_10 - mean_01 + mean_00
+let ref_difference = fit_b + fit_c + fit_e
+let slope = (q_high - q_low) / 16
+let unit = 50f * 1.2
+
+* FIGURES
+let gain_ratio = -slope * 1.2 / ref_difference
+let ref_difference_unit = ref_difference / unit
+let packet_slope_ff = slope * 1e15
+let packet_bow_pct = (q_mid - (q_low + q_high) / 2) / 16 / unit * 100
+let lag_pct = fit_c / ref_difference * 100
+let pattern_pct = fit_e / ref_difference * 100
+let residue_pct = mean(residue) / unit * 100
+let mirror_in_v = mean(v(mirror_in))
+let x_v = mean(v(x))
+echo "gain_ratio = $&gain_ratio"
+echo "ref_difference_unit = $&ref_difference_unit"
+echo "packet_slope_ff = $&packet_slope_ff"
+echo "packet_bow_pct = $&packet_bow_pct"
+echo "lag_pct = $&lag_pct"
+echo "pattern_pct = $&pattern_pct"
+echo "residue_pct = $&residue_pct"
+echo "mirror_in_v = $&mirror_in_v"
+echo "x_v = $&x_v"
+.endc
+.end

@@ -1,0 +1,41 @@
+.subckt bias vdd vss on on_b vbp vcasc vb
+
+* REFERENCE BRANCH
+XPR1 ref_p1 on_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ four segments, L = 80 with the gate on vss sets about 0.38 uA at typical
+XPR2 ref_p2 on_b ref_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XPR3 ref_p3 on_b ref_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XPR4 ref_g on_b ref_p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMT ref_g ref_g ref_s vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ unit of the vb follower
+XMB ref_s ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ sets vb at one Vgs, small gate area for a fast wake-up
+
+* VBP DRIVER
+* vbp is driven to vss, not to a diode level. The mirror standing sources are the same long stacks as XPR1 to XPR4 and stay saturated with their drains up to 1.2 V.
+XNP vbp on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ only gate load, minimum size
+XPP vbp on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ only gate load, minimum size
+
+* CASCODE BIAS
+XPC1 cas_p1 on_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ same stack as the reference branch
+XPC2 cas_p2 on_b cas_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XPC3 cas_p3 on_b cas_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XPC4 vcasc on_b cas_p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMC vcasc vcasc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=8 ad=0.36 as=0.36 pd=2.4 ps=2.4 $ W/L 0.075 puts 0.19 to 0.27 V across the mirror bottom devices
+
+* VB FOLLOWER
+XMF1 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ three units of XMT at its current density, so vb sits within about 25 mV of ref_s
+XMF2 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMF3 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMS1 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ three times the reference current sets the final settling of 2.1 pF
+XMS2 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMS3 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* SLEEP CLAMPS
+XSG ref_g on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ clamp only, minimum size
+XSS ref_s on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ clamp only, minimum size
+XSC vcasc on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ clamp only, minimum size
+XSB vb on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ clamp only, minimum size
+
+* WIRING
+Cw_vbp vbp vss 10f $ estimate: wire to the mirror
+Cw_vcasc vcasc vss 10f $ estimate: wire to the mirror
+Cw_vb vb vss 20f $ estimate: wire to the bucket
+.ends bias

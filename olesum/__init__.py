@@ -1,0 +1,1 @@
+"""olesum: measurement of the column's conversions."""

@@ -1,0 +1,130 @@
+"""Figures of the conversion benches, printed as 'name = number' from a run folder.
+
+Usage: python3 -m olesum.post BENCH [RUN_FOLDER]   (the folder defaults to $SIGNOFF_DIR)
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import estimate as est
+
+DECK = "run.sp"
+RECORD = "record.dat"
+
+
+def deck_parameters(path):
+    """The deck's own .param values that are plain numbers, by lower-case name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise est.RecordError(str(error)) from None
+    found = {}
+    for line in re.findall(r"(?im)^\.param\s+(.*)$", text):
+        for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line):
+            try:
+                found[name.lower()] = float(value)
+            except ValueError:
+                pass
+    return found
+
+
+def need(parameters, *names):
+    missing = [name for name in names if name not in parameters]
+    if missing:
+        raise est.RecordError(f"the deck sets no {', '.join(missing)}")
+    return [parameters[name] for name in names]
+
+
+def converted(folder):
+    """(parameters, [(reads, cycles)]) of every conversion in the run's record, in time order."""
+    parameters = deck_parameters(folder / DECK)
+    cycles = int(need(parameters, "cycles")[0])
+    record = est.read_record(folder / RECORD)
+    return parameters, [est.reads(record, edges) for edges in est.conversions(record, cycles)]
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def describe(prefix, result, volts):
+    show(f"{prefix}count", result.count)
+    show(f"{prefix}estimate", result.value)
+    show(f"{prefix}estimate_v", volts)
+    show(f"{prefix}step_first_mv", 1e3 * result.step_first)
+    show(f"{prefix}step_second_mv", 1e3 * result.step_second)
+    show(f"{prefix}bucket_end_mv", 1e3 * result.bucket_end)
+    show(f"{prefix}exchange_ratio", result.exchange_ratio)
+    show(f"{prefix}estimate_mid", result.value_mid)
+
+
+def one_conversion(folder, expected):
+    parameters, runs = converted(folder)
+    if len(runs) != expected:
+        raise est.RecordError(f"expected {expected} conversions, the record holds {len(runs)}")
+    span = parameters.get("vref1", 1.5) - parameters.get("vref2", 0.3)
+    return parameters, runs, span
+
+
+def convert(folder):
+    parameters, runs, span = one_conversion(folder, 1)
+    vreset, vimage = need(parameters, "vreset", "vimage")
+    result = est.estimate(runs[0])
+    volts = est.input_referred(result.value, runs[0].cycles, span)
+    describe("", result, volts)
+    show("error_mv", abs(volts - (vreset - vimage)) * 1e3)
+
+
+def mismatch(folder):
+    parameters, runs, span = one_conversion(folder, 2)
+    vzero, vhigh, vlow = need(parameters, "vzero", "vhigh", "vlow")
+    zero = est.estimate(runs[0])
+    full = est.estimate(runs[1], fallback=(zero.step_first, zero.step_second))
+    zero_v = est.input_referred(zero.value, runs[0].cycles, span)
+    full_v = est.input_referred(full.value, runs[1].cycles, span)
+    describe("zero_", zero, zero_v)
+    describe("full_", full, full_v)
+    show("offset_mv", 1e3 * zero_v)
+    show("gain", (full_v - zero_v) / (vhigh - vlow))
+
+
+def linearity(folder):
+    parameters, runs, span = one_conversion(folder, 5)
+    vreset, first, step = need(parameters, "vreset", "vimage_first", "vimage_step")
+    levels = [vreset - (first - index * step) for index in range(5)]
+    zero = est.estimate(runs[0])
+    fallback = (zero.step_first, zero.step_second)
+    values = [est.input_referred(est.estimate(run, fallback).value, run.cycles, span) for run in runs]
+    for index, (level, value) in enumerate(zip(levels, values)):
+        show(f"level{index}_v", level)
+        show(f"estimate{index}_v", value)
+    show("inl_mv", 1e3 * est.end_point_inl(levels, values))
+
+
+def wakeup(folder):
+    parameters, runs, span = one_conversion(folder, 3)
+    after_2us, settled, after_1us = (est.input_referred(est.estimate(run).value, run.cycles, span) for run in runs)
+    show("settled_v", settled)
+    show("error_2us_mv", abs(after_2us - settled) * 1e3)
+    show("error_1us_mv", abs(after_1us - settled) * 1e3)
+
+
+BENCHES = {"convert": convert, "mismatch": mismatch, "linearity": linearity, "wakeup": wakeup}
+
+
+def main(argv):
+    if not argv or argv[0] not in BENCHES or len(argv) > 2:
+        raise SystemExit(__doc__ + "BENCH is one of " + ", ".join(BENCHES))
+    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        raise SystemExit("no run folder: give one or set SIGNOFF_DIR")
+    try:
+        BENCHES[argv[0]](folder)
+    except est.RecordError as error:
+        raise SystemExit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,123 @@
+// Conversion control of one olesum column: phases, cycle count, path swap, bucket exchange and the up/down count.
+`timescale 1ns / 1ps
+
+module olesum_control (
+    input  logic        clk,
+    input  logic        pd,            // 1: sleep
+    input  logic        soc,
+    input  logic [3:0]  n_log2,
+    input  logic        decision,      // 1 when x is below r
+    output logic [3:0]  phase_req,
+    output logic        swap,
+    output logic        exchange,
+    output logic        steer,         // 1: reference packet to the mirror input
+    output logic        bucket_reset,
+    output logic        analog_on,
+    output logic [10:0] count,
+    output logic        done
+);
+
+    // CLOCK GATE
+    // The enable is latched while clk is low, so the gated clock never gets a short pulse.
+    logic clock_enable;
+    logic gated_clk;
+
+    always_latch begin
+        if (!clk)
+            clock_enable = !pd;
+    end
+
+    assign gated_clk = clk & clock_enable;
+
+    // CONVERSION LENGTH
+    logic [10:0] cycles;
+    logic [10:0] half;
+
+    always_comb begin
+        if (n_log2 >= 4'd5 && n_log2 <= 4'd10)
+            cycles = 11'd1 << n_log2;
+        else
+            cycles = 11'd1024;
+        half = cycles >> 1;
+    end
+
+    // SEQUENCE
+    // Cycle 0 is the reset cycle, 1..N convert, and N + 1 holds only its phi1 for the last read.
+    logic        active;
+    logic [1:0]  phase;
+    logic [10:0] cycle;
+    logic        held_decision;
+
+    wire last_phase  = (phase == 2'd3);
+    wire final_cycle = (cycle == cycles + 11'd1);
+    wire counting    = (cycle != 11'd0) && !final_cycle;
+    wire second_half = (cycle > half);
+
+    always_ff @(posedge gated_clk or posedge pd) begin
+        if (pd) begin
+            active       <= 1'b0;
+            phase        <= 2'd0;
+            cycle        <= 11'd0;
+            exchange     <= 1'b0;
+            done         <= 1'b0;
+            bucket_reset <= 1'b0;
+            phase_req    <= 4'b0000;
+        end else if (!active) begin
+            bucket_reset <= 1'b1;
+            phase_req    <= 4'b0000;
+            if (soc) begin
+                active    <= 1'b1;
+                phase     <= 2'd0;
+                cycle     <= 11'd0;
+                exchange  <= 1'b0;
+                done      <= 1'b0;
+                phase_req <= 4'b0001;
+            end
+        end else if (final_cycle) begin
+            active       <= 1'b0;
+            done         <= 1'b1;
+            bucket_reset <= 1'b1;
+            phase_req    <= 4'b0000;
+        end else begin
+            phase <= phase + 2'd1;
+            if (last_phase) begin
+                cycle        <= cycle + 11'd1;
+                bucket_reset <= 1'b0;
+                phase_req    <= 4'b0001;
+                if (cycle == half)
+                    exchange <= 1'b1;
+            end else begin
+                phase_req <= phase_req << 1;
+            end
+        end
+    end
+
+    // DECISION, STEER, SWAP AND COUNT
+    // These move on the falling edge: d and steer for phi2 in phi1, steer for phi4 and the swap in phi3.
+    // The swap waits for the phi2 transfer gates to close, and steer for the reference source-node charge.
+    always_ff @(negedge gated_clk or posedge pd) begin
+        if (pd) begin
+            held_decision <= 1'b0;
+            steer         <= 1'b0;
+            swap          <= 1'b0;
+            count         <= 11'd0;
+        end else if (active && phase == 2'd0 && !final_cycle) begin
+            held_decision <= counting && decision;
+            steer         <= counting && decision;
+            if (!counting) begin
+                swap  <= 1'b0;
+                count <= 11'd0;
+            end else if (decision) begin
+                count <= second_half ? count - 11'd1 : count + 11'd1;
+            end
+        end else if (active && phase == 2'd2) begin
+            steer <= !held_decision;
+            if (cycle == half)
+                swap <= 1'b1;
+        end
+    end
+
+    // ANALOG ENABLE
+    assign analog_on = !pd;
+
+endmodule

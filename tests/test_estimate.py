@@ -1,0 +1,198 @@
+import dataclasses
+
+import numpy
+import pytest
+
+from olesum import estimate as est
+from olesum import post
+
+import synthetic
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+SPAN = 1.2
+
+
+def convert(cycles, volts, **options):
+    record, bucket, decisions, exchanged = synthetic.record(cycles, volts, **options)
+    (edges,) = est.conversions(record, cycles)
+    return est.reads(record, edges), bucket, decisions, exchanged
+
+
+# KNOWN ANSWERS
+
+@pytest.mark.parametrize("volts", [0.5, 0.137, -0.42])
+def test_estimate_recovers_the_input(volts):
+    reads, *_ = convert(32, volts)
+    result = est.estimate(reads)
+    assert est.input_referred(result.value, 32, SPAN) == pytest.approx(volts, abs=1e-6)
+
+
+def test_reads_land_on_the_loop_states():
+    reads, bucket, decisions, exchanged = convert(32, 0.3)
+    assert numpy.allclose(reads.bucket, bucket, atol=1e-12)
+    assert list(reads.decisions) == list(decisions)
+    assert reads.exchanged == pytest.approx(exchanged, abs=1e-12)
+
+
+def test_count_is_up_then_down():
+    reads, _, decisions, _ = convert(32, 0.6)
+    result = est.estimate(reads)
+    assert result.count == decisions[:16].sum() - decisions[16:].sum()
+    assert result.code == 2 * result.count
+    assert result.count > 0
+
+
+def test_fitted_step_is_the_reference_step():
+    reads, *_ = convert(32, 0.25, step=0.061)
+    result = est.estimate(reads)
+    assert result.step_first == pytest.approx(0.061, rel=1e-9)
+    assert result.step_second == pytest.approx(0.061, rel=1e-9)
+
+
+def test_a_factor_of_two_in_the_step_is_seen():
+    reads, *_ = convert(32, 0.5)
+    right = est.estimate(reads).value
+    halved = 2 * reads.decisions[:16].sum() - 2 * reads.decisions[16:].sum() + 2 * (reads.bucket[-1] + reads.bucket[0]) / 0.057
+    assert abs(halved - right) > 0.3
+
+
+def test_sign_follows_the_input():
+    positive = est.estimate(convert(32, 0.4)[0]).value
+    negative = est.estimate(convert(32, -0.4)[0]).value
+    assert positive > 5 and negative < -5
+    assert positive == pytest.approx(-negative, abs=1e-6)
+
+
+def test_reads_on_the_falling_edge_are_wrong():
+    record, *_ = synthetic.record(32, 0.5)
+    inverted = dataclasses.replace(record, phase1=synthetic.LOGIC_V - record.phase1)
+    (edges,) = est.conversions(record, 32)
+    (falling,) = est.conversions(inverted, 32)
+    assert numpy.allclose(falling - edges, synthetic.PHASE_S, atol=2e-9)
+    assert est.input_referred(est.estimate(est.reads(record, edges)).value, 32, SPAN) == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(est.RecordError, match="not positive"):
+        est.estimate(est.reads(record, falling))
+
+
+# THE REVIEW'S POOLED-STEP CASE
+
+def pooled_step(reads):
+    steps = numpy.diff(reads.bucket)
+    keep = numpy.ones(len(steps), bool)
+    keep[[15, 16]] = False
+    return est.fit_step(steps[keep], reads.decisions[keep])[1]
+
+
+@pytest.mark.parametrize("volts", [1.0, 0.0])
+def test_per_half_fit_holds_where_a_pooled_fit_fails(volts):
+    reads, *_ = convert(32, volts, drift=0.0)
+    result = est.estimate(reads, fallback=(0.057, 0.057))
+    assert est.input_referred(result.value, 32, SPAN) == pytest.approx(volts, abs=1e-6)
+    if volts:
+        assert pooled_step(reads) < 0.8 * 0.057
+
+
+def test_full_scale_half_without_minority_needs_the_zero_input_step():
+    reads, *_ = convert(32, 1.15, drift=0.0, start=-0.045)
+    assert est.fit_step(*est.half_steps(reads)[0]) is None
+    with pytest.raises(est.RecordError):
+        est.estimate(reads)
+    zero, *_ = convert(32, 0.0)
+    step = est.estimate(zero)
+    result = est.estimate(reads, fallback=(step.step_first, step.step_second))
+    assert est.input_referred(result.value, 32, SPAN) == pytest.approx(1.15, abs=1e-6)
+
+
+# EXCHANGE
+
+def test_lost_exchange_moves_the_estimate_and_shows_in_the_ratio():
+    exact, *_ = convert(32, 0.3)
+    lossy, *_ = convert(32, 0.3, exchange_ratio=0.95)
+    exact_result, lossy_result = est.estimate(exact), est.estimate(lossy)
+    assert exact_result.exchange_ratio == pytest.approx(1.0, abs=1e-9)
+    assert lossy_result.exchange_ratio == pytest.approx(0.95, abs=1e-9)
+    error = est.input_referred(lossy_result.value - exact_result.value, 32, SPAN)
+    expected = 0.05 * exact_result.bucket_mid / 0.057 * SPAN / 32
+    assert error == pytest.approx(expected, abs=1e-6)
+
+
+def test_dead_exchange_is_seen():
+    reads, *_ = convert(32, 0.3, exchange_ratio=-1.0)
+    result = est.estimate(reads)
+    assert result.exchange_ratio == pytest.approx(-1.0, abs=1e-9)
+
+
+# A WORST PICKED
+
+@pytest.mark.parametrize("deviations, worst", [
+    ([0.0, 0.4e-3, -1.1e-3, 0.2e-3, 0.0], 1.1e-3),
+    ([0.0, 1.1e-3, -0.4e-3, 0.2e-3, 0.0], 1.1e-3),
+    ([0.0, -0.2e-3, 0.4e-3, -1.3e-3, 0.0], 1.3e-3),
+    ([0.0, 1.3e-3, 0.4e-3, -0.2e-3, 0.0], 1.3e-3),
+])
+def test_inl_picks_the_largest_deviation_in_either_order(deviations, worst):
+    levels = numpy.linspace(0.0, 1.0, 5)
+    estimates = 0.002 + 0.98 * levels + numpy.array(deviations)
+    assert est.end_point_inl(levels, estimates) == pytest.approx(worst, abs=1e-12)
+
+
+def test_inl_of_a_straight_line_is_zero():
+    levels = numpy.linspace(0.0, 1.0, 5)
+    assert est.end_point_inl(levels, 0.01 + 1.02 * levels) == pytest.approx(0.0, abs=1e-15)
+
+
+# MISSING OR GARBLED INPUT
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(est.RecordError):
+        est.read_record(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("name", ["three_columns.dat", "text_in_record.dat", "time_backwards.dat"])
+def test_garbled_record_fails(name):
+    with pytest.raises(est.RecordError):
+        est.read_record(CASES / name)
+
+
+def test_short_conversion_fails(tmp_path):
+    record, *_ = synthetic.record(32, 0.5)
+    keep = record.time < record.time[0] + 20 * est.CYCLE_S
+    cut = est.Record(*(getattr(record, name)[keep] for name in ("time", "phase1", "steer", "x", "r")))
+    with pytest.raises(est.RecordError):
+        est.conversions(cut, 32)
+
+
+def test_record_round_trip(tmp_path):
+    record, *_ = synthetic.record(32, 0.2)
+    synthetic.write(tmp_path / "record.dat", record)
+    again = est.read_record(tmp_path / "record.dat")
+    assert numpy.allclose(again.x, record.x) and numpy.allclose(again.time, record.time)
+
+
+def test_post_prints_the_convert_error(tmp_path, capsys):
+    record, *_ = synthetic.record(32, 0.5)
+    synthetic.write(tmp_path / "record.dat", record)
+    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vreset=1.3 vimage=0.8 vref1=1.5 vref2=0.3\n")
+    post.main(["convert", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["error_mv"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed["estimate_v"]) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_post_without_deck_parameters_fails(tmp_path):
+    record, *_ = synthetic.record(32, 0.5)
+    synthetic.write(tmp_path / "record.dat", record)
+    (tmp_path / "run.sp").write_text("title\n.param cycles=32\n")
+    with pytest.raises(SystemExit, match="vreset"):
+        post.main(["convert", str(tmp_path)])
+
+
+def test_post_mismatch_gives_offset_and_gain(tmp_path, capsys):
+    zero, *_ = synthetic.record(32, 0.0, start_s=1e-6)
+    full, *_ = synthetic.record(32, 0.8, start_s=20e-6)
+    synthetic.write(tmp_path / "record.dat", zero, full)
+    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vzero=0.8 vhigh=1.3 vlow=0.5 vref1=1.5 vref2=0.3\n")
+    post.main(["mismatch", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["offset_mv"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed["gain"]) == pytest.approx(1.0, abs=1e-6)

@@ -1,0 +1,67 @@
+# olesum
+
+olesum is a column-parallel incremental delta-sigma converter for a CMOS image sensor in SKY130. One column turns a pixel's reset and signal levels into a signed count whose offset and gain hold no transistor threshold. Each input branch precharges a 50 fF MIM capacitor to VDD and lets it discharge through a PMOS source follower until the follower cuts off, so each packet is C (VDD - V - Vth). The two input paths swap halfway through the conversion, which cancels both follower thresholds, and one reference follower fed with VREF1 and VREF2 in turn cancels its own threshold. The count is M = N (V_RESET - V_IMAGE) / (VREF1 - VREF2), so the range follows the reference span and no PGA is needed. The product mode is N = 1024 cycles at 10 MHz, about 10 bits.
+
+```
+ v_reset ──┐            gate_l ── input_branch L ── mirror_in ──► mirror (NMOS cascode) ──┐ sinks k x in
+ v_image ──┴ path_swap ─┤                                               ▲                  ▼
+                        gate_r ── input_branch R ─────────────────────────────────────► x ─┐ bucket:
+ vref1, vref2 ── reference_path ── steer ──► mirror_in  or  x                              │ Ca, Cb exchanged
+                                                                                   r ◄─────┘ at the swap
+ clk, pd, soc ──► olesum_control ◄── level_down ◄── comparator (x against r)
+                      │ phase_req[4], swap, exchange, steer, bucket_reset, analog_on
+                      └──► level_up ──► nonoverlap ──► phi1..phi4, complements, strobe (3.3 V)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. A row that is not met stands in `signoff/pending` with its value and reason.
+
+## Use
+
+On a machine of the project's kind (the chip image, with ngspice, Icarus, Yosys, signoff and the sky130A kit under `PDK_ROOT`):
+
+```
+make convert      # one 128-cycle conversion at the typical corner: prints count, estimate and error
+bash .ci/run      # installs what is missing, builds the logic, runs the tests and signoff
+```
+
+`make test` is the test command that CI calls: the estimate's pytest cases, then `signoff run signoff/olesum.toml`.
+
+`signoff` is the project's sign-off tool, and the project needs it: it runs every bench at the corners and mismatch samples of the locked limits and judges each row. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit for each block, and `column.spice`, which connects them |
+| `rtl/olesum_control.sv` | conversion control (phases, cycle count, swap, exchange, up/down count) |
+| `benches/` | ngspice decks for the locked benches; `benches/blocks/` holds one bench for each block |
+| `olesum/` | the estimate: reads the bucket nodes and decisions of a run and prints the input-referred figures |
+| `scripts/` | synthesis of the control to sky130_fd_sc_hd and its transistor-level netlist |
+| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `tests/` | pytest cases of the estimate, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the design review table and the design failure notes |
+
+## Blocks
+
+| Block | Content |
+|---|---|
+| input_branch | 50 fF MIM, precharge PMOS, transfer gate, PMOS follower 4/2 with its body on its source |
+| reference_path | the same branch with VREF1 and VREF2 sampling gates on the follower gate and NMOS steering switches on its drain |
+| path_swap | four transmission gates that exchange V_RESET and V_IMAGE between the follower gates |
+| mirror | wide-swing cascoded NMOS mirror (4/8 pair, 4/2 cascodes) with long PMOS standing sources into both sides |
+| bucket | two buckets of 21 separate 50 fF units, NMOS exchange and reset switches |
+| bias | long PMOS stacks with their gates on a rail, NMOS diode stack for vcasc, a three-unit follower for vb |
+| comparator | PMOS-input StrongARM with a NOR latch |
+| nonoverlap | four-phase NOR ring at 3.3 V fed back from its final drivers, strobe timer, reference phases |
+| level_up | cross-coupled PMOS with thick NMOS pull-downs and a thin input inverter |
+| level_down | thick inverter on vdd_logic followed by a thin inverter |
+
+The control runs in ngspice's d_cosim with Icarus in the conversion benches, and as its synthesised sky130_fd_sc_hd netlist at transistor level in the power and sleep benches. The netlist is built from source by `make logic` (Yosys, then `scripts/netlist_spice.py`) and is not committed.
+
+## Estimate
+
+The estimate is E = M + B_N / D_v2 + B_0 / D_v1, with B = V(x) - V(r) read at the end of phi4, B_0 after the reset cycle and B_N after the last cycle. D_v of each half is a least-squares fit of that half's bucket steps to m_h + D_v (2d - 1), leaving out the swap and exchange cycles. A half with no minority decision takes D_v from the zero-input conversion of the same run. The input-referred value is E (VREF1 - VREF2) / N. B_mid and B'_mid are read as well, and every conversion bench prints the exchange ratio -B'_mid / B_mid as a check of the bucket exchange.
