@@ -17,8 +17,32 @@ Every deck now starts with ``pd`` low and raises it a few nanoseconds later.
 
 **First column runs took 48 s of CPU per simulated microsecond.**
 At that rate the benches would have needed several hours of CPU.
-Three quarters of the time was device evaluation at edges, where the step was held to a few picoseconds by a relative tolerance of 1e-4.
-The decks now run with ``reltol=1e-3``, KLU, device bypass and a 20 ns step limit, about 8 s per microsecond.
+Most time points sat in the first 10 ns after each clock edge, where the kit buffers and level shifters switch, and the step there was held to 15 to 20 ps by ngspice's charge tolerance (``chgtol`` 1e-14) rather than by the voltages.
+The decks now run with ``reltol=1e-3 chgtol=1e-13``, KLU, device bypass and a 20 ns step limit, about 9 s per microsecond.
+The looser charge tolerance was checked against ``chgtol`` 1e-15 on the same zero-input and 0.8 V conversions at typical: the gain agreed to 0.01 %.
+Offsets of single runs moved by up to 3 mV between tolerance settings, because a different decision pattern leaves a different bucket state at the exchange, and the exchange loss turns that state into an error.
+
+**The clock buffer in front of the logic model cost 40 % of the run time.**
+Its sharp edge at the bridge forced picosecond steps on every clock edge, and the logic model reads only a digital clock.
+The conversion benches feed the bridge from the 1 ns clock source, and the kit buffer stays in the power and sleep benches, where the control is transistors.
+
+**The power deck simulated twice.**
+In batch mode, ``.meas`` lines together with a ``.control`` block that calls ``run`` make ngspice run the transient once more, and the parameter measure failed in the second run.
+The power and sleep decks have no control block and print their run statistics with ``.option acct``. The conversion decks measure inside their control block.
+
+**Column gain 11 % low in the first conversion.**
+The 128-cycle conversion of 0.5 V read 0.445 V.
+The reference follower's gate rose to VREF1 at the start of phi1, while steer still pointed at the previous phi4 destination, and fell at the start of phi3 into the phi2 destination. Its gate-drain charge thus added to the reference difference on every cycle.
+samp1 now follows phi2 alone, so both gate edges land in the same destination. The gain rose to 0.93.
+
+**Reference gate floating in phi1.**
+With samp1 on in phi2 only, the gate floated in phi1, and the samp2 turn-off charge pulled it from 0.30 to 0.04 V. The follower then drained its source across the phi1 steer edge, about 2.5 % of gain.
+A minimum NMOS now holds the gate at VREF2 whenever samp1 is low.
+
+**Reference difference 6 % wider than the input slope.**
+With the gate fixed, a combined bench of one reference path and three input branches (``benches/blocks/gain_match.sp``) still read a ratio of 0.939.
+The 4/2 follower's gate and well charge left a 1.2 % source tail after the phi3 steer edge, and the transfer NMOS released its channel charge onto the follower source at the end of phi4, which the next REF1 packet refilled.
+The reference follower is now 2/1 (the input follower's W/L with a quarter of its gate charge) and its transfer NMOS 0.75 um, which sets the two remaining effects against each other. The ratio is 0.998, 0.999 and 0.994 at typical, slow and fast. The width is a tuned value: the ratio moves by about 1 % for every 0.15 um.
 
 Input branch and reference path
 -------------------------------
@@ -52,7 +76,16 @@ Three follower and three sink units bring it to 725 ns at slow.
 
 **Source degeneration of the mirror pair failed.**
 Triode NMOS resistors raised ``in`` by 60 to 100 mV and left 100 to 300 mV unsettled after 100 ns.
-They were dropped. The pair is W=4, L=8, which trades the spread of k (about 1 %) against settling.
+They were dropped.
+
+**Mirror left 5 % of a reference packet for the next cycle.**
+The W=4, L=8 pair settled with a time constant of about 30 ns, so a 120 fC packet arriving in phi4 was partly mirrored after the bucket read, and the bucket steps scattered by 2.5 mV rms.
+More standing current with a small pair raised the drift spread to 10 to 15 fC, because settling time and drift spread trade through the gate area.
+The pair is now W=6, L=4 with 10/1 cascodes at the same 0.4 uA, and vcasc was raised by 70 mV to keep the pair saturated on the packet peak. The charge left after 100 ns is 0.05 % at every corner, and the drift sigma is 5.9 fC per cycle against 3.9 fC before.
+
+**Mirror bench charge readings wandered by 3 %.**
+The output current is the difference of two 0.4 uA currents, and ``reltol=1e-3`` allows that much noise in it.
+The mirror and gain-match benches set ``reltol=1e-5 chgtol=1e-18`` for themselves.
 
 Comparator, clocks and level shifters
 -------------------------------------

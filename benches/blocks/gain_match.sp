@@ -82,6 +82,9 @@ Vmeter_high drain_high x_high 0
 Cx_high x_high 0 1.05p
 Rx_high x_high hold 100k
 
+* The column's charge tolerance of 0.1 fC moves the ratio by almost 1 %, so it is tightened here.
+.option chgtol=1e-18
+
 .control
 save i(vmeter_mirror) i(vmeter_x) i(vmeter_low) i(vmeter_mid) i(vmeter_high) v(mirror_in) v(x) v(xref.source) v(steer) v(samp1) v(samp2) v(rxfer)
 tran 0.1n 7.6u 0 0.5n
@@ -112,8 +115,9 @@ meas tran q_mid integ i(vmeter_mid) from=1.2u to=7.6u
 meas tran q_high integ i(vmeter_high) from=1.2u to=7.6u
 
 * FIT
-* With every pair (previous, decision) present four times, the least-squares fit of
-* q = a + b d + c p + e d p reduces to the four cell means.
+* Every pair of previous and present decision occurs four times, so the least-squares fit of
+* q = a + b d + c p + e d p reduces to the four cell means. The reference difference is b + c + e,
+* the slope of the mean charge against the density of ones at one half.
 let charge = (charge_x - charge_mirror) / 2
 let mean_00 = mean(charge * (1 - decision) * (1 - previous)) * 4
 let mean_10 = mean(charge * decision * (1 - previous)) * 4

@@ -16,8 +16,8 @@ Rref2_d0 ref2_source vref2_d0 2k
 Vpre pre_b 0 pulse({vdd} 0 3n 1n 1n 94n 200n)
 Vxfer xfer 0 pulse(0 {vdd} 103n 1n 1n 94n 200n)
 Vxfer_b xfer_b 0 pulse({vdd} 0 103n 1n 1n 94n 200n)
-Vsamp1 samp1 0 pulse(0 {vdd} 2n 1n 1n 195n 400n)
-Vsamp1_b samp1_b 0 pulse({vdd} 0 2n 1n 1n 195n 400n)
+Vsamp1 samp1 0 pulse(0 {vdd} 102n 1n 1n 95n 400n)
+Vsamp1_b samp1_b 0 pulse({vdd} 0 102n 1n 1n 95n 400n)
 Vsamp2 samp2 0 pulse(0 {vdd} 202n 1n 1n 195n 400n)
 Vsamp2_b samp2_b 0 pulse({vdd} 0 202n 1n 1n 195n 400n)
 
