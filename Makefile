@@ -7,7 +7,7 @@ CONFIG := signoff/olesum.toml
 CORNER ?= typical
 export TMPDIR := /tmp
 
-.PHONY: all logic test signoff convert clean
+.PHONY: all logic test cpu convert clean
 
 all: logic
 
@@ -33,6 +33,9 @@ build:
 test: logic
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+
+cpu:
+	$(PYTHON) scripts/bench_cpu.py build/signoff/olesum/spec
 
 convert: logic
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)

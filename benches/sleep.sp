@@ -23,6 +23,10 @@ Xcontrol vdd_logic 0 clk pd soc n3 n2 n1 n0 decision
 + count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done olesum_control
 Cdone done 0 2f
 
+* The comparator's NOR latch has no reset and is never strobed here. From a symmetric operating point it
+* would sit metastable with both outputs at mid-rail and draw crowbar current, where silicon settles to a rail.
+.ic v(xcol.decision_h)=0 v(xcol.decision_h_b)={vdd}
+
 .tran 1n {t_stop} 0 20n
 .option acct
 .meas tran analog_ua avg par('-i(vdd)*1e6') from={t_from} to={t_to}

@@ -105,3 +105,8 @@ The timer node is discharged and sensed by an inverter that trips near the NMOS 
 **Non-overlap gap only 2.2 ns at typical.**
 Symmetric feedback inverters gave too short a gap.
 Only the timed edge of each delay inverter is lengthened (L=8), which gives 4.85 ns at fast and phases of at least 88.8 ns at slow.
+
+**Sleep current read 67 uA.**
+The comparator's NOR latch has no reset and is never strobed in sleep. The operating point was symmetric, so the latch sat with both outputs at mid-rail for the whole transient and drew crowbar current, which a real latch does only for nanoseconds at power-up.
+The sleep deck now starts the latch at a rail with an initial condition.
+
