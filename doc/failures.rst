@@ -44,6 +44,10 @@ With the gate fixed, a combined bench of one reference path and three input bran
 The 4/2 follower's gate and well charge left a 1.2 % source tail after the phi3 steer edge, and the transfer NMOS released its channel charge onto the follower source at the end of phi4, which the next REF1 packet refilled.
 The reference follower is now 2/1 (the input follower's W/L with a quarter of its gate charge) and its transfer NMOS 0.75 um, which sets the two remaining effects against each other. The ratio is 0.998, 0.999 and 0.994 at typical, slow and fast. The width is a tuned value: the ratio moves by about 1 % for every 0.15 um.
 
+**Two wake-up conversions read as one.**
+The estimate split the record into conversions wherever two phi1 edges were not one cycle apart, with a tolerance of a quarter cycle. The settled conversion starts about one phase after the last phi1 of the one before it, so the edges were 499.99 ns apart and the two runs merged at the slow corner.
+The tolerance is now a tenth of a cycle, and a test case joins two conversions at that spacing.
+
 Input branch and reference path
 -------------------------------
 

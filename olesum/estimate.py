@@ -89,7 +89,7 @@ def conversions(record, cycles):
     edges = rising_edges(record.time, record.phase1)
     groups, current = [], []
     for edge in edges:
-        if current and abs(edge - current[-1] - CYCLE_S) > 0.25 * CYCLE_S:
+        if current and abs(edge - current[-1] - CYCLE_S) > 0.1 * CYCLE_S:
             groups.append(current)
             current = []
         current.append(edge)

@@ -162,6 +162,20 @@ def test_short_conversion_fails(tmp_path):
         est.conversions(cut, 32)
 
 
+def test_conversions_one_phase_apart_are_split():
+    first, *_ = synthetic.record(32, 0.2, start_s=1e-6)
+    # the next reset cycle starts about one phase after the last phi1 ends, as between the wakeup conversions
+    second, *_ = synthetic.record(32, -0.3, start_s=1e-6 + 34 * est.CYCLE_S + synthetic.PHASE_S - 1e-9)
+    keep = first.time < second.time[0]
+    joined = est.Record(*(numpy.concatenate([getattr(first, name)[keep], getattr(second, name)])
+                          for name in ("time", "phase1", "steer", "x", "r")))
+    runs = est.conversions(joined, 32)
+    assert len(runs) == 2
+    assert runs[1][0] - runs[0][-1] == pytest.approx(est.CYCLE_S + synthetic.PHASE_S - 1e-9, abs=2e-9)
+    values = [est.input_referred(est.estimate(est.reads(joined, edges)).value, 32, SPAN) for edges in runs]
+    assert values == pytest.approx([0.2, -0.3], abs=1e-6)
+
+
 def test_record_round_trip(tmp_path):
     record, *_ = synthetic.record(32, 0.2)
     synthetic.write(tmp_path / "record.dat", record)

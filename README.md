@@ -15,7 +15,22 @@ olesum is a column-parallel incremental delta-sigma converter for a CMOS image s
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-20, on the circuits and benches of this landing. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Convert error, 128 cycles, 0.5 V (mV) | 10 at typical, 15 at every corner | 6.69 | 7.22 | 12.57 | met |
+| Offset sigma, 32 cycles (mV) | 1.0 | 2.98 | 2.05 | 5.17 | missed, pending |
+| Gain sigma over mean, same run | 0.015 | 0.0111 | 0.0048 | 0.0128 | met |
+| INL, five levels over 1.0 V, 32 cycles (mV) | 2.0 at typical | 4.54 | | | missed, pending |
+| Wake-up, 2 us after release (mV) | 1.0 | 0.62 | 0.73 | 0.53 | met |
+| Wake-up, 1 us after release, stretch (mV) | 1.0 | 0.47 | 0.14 | 3.70 | stretch, missed at fast |
+| Active power, both supplies (uW) | 100 at typical | 35.5 | | | met |
+| Power-down current, both supplies (uA) | 2 at fast and 85 C | | | 0.416 | met |
+| DNL and missing codes at N = 1024, model gain | | | | | model not built, pending |
+| Control bench, reset test, flow | | | | | not built, pending |
+
+The wake-up conversions start from buckets discharged to ground, as after a long standby. The active power splits into 24.2 uW on the 3.3 V supply and 11.3 uW on the 1.8 V logic supply. In sleep, 0.015 uA is drawn by the analog column and 0.40 uA by the logic.
 
 Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. A row that is not met stands in `signoff/pending` with its value and reason.
 
