@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work by reviewers who had no part in it. They worked concrete cases by hand and in small charge-level models of the loop. The table keeps each failing case, how it was fixed, and the test or run that covers it now. Rows whose bench is not built yet stand in signoff/pending.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand and in small charge-level models of the loop. A second reading of the plan and the specification, with no simulation, added three cases. The tables keep each failing case, how it was fixed, and the test or run that covers it now. Rows whose bench is not built yet stand in signoff/pending.
 
 First review
 ------------
@@ -24,8 +24,8 @@ First review
      - convert at every corner. The model's gain row is pending.
    * - The reference gate floats while its source moves, coupling up to 35 mV onto VREF1.
      - serious
-     - The sampling gate stays on through its own transfer (samp1 through phi2, samp2 through phi4).
-     - convert, and gain sigma in mismatch.
+     - Each sampling gate is on through its own transfer (samp1 in phi2, samp2 from phi3 through phi4). samp1 starts only with phi2, after steer has chosen the phi2 destination, and a hold switch keeps the gate at VREF2 while samp1 is off, so the gate never floats.
+     - convert at every corner, gain sigma in mismatch, and ``benches/blocks/gain_match.sp``.
    * - Without an exchange the second half mirrors the first, so M moves in steps of 4 and half the codes are missing.
      - fatal
      - The bucket block exchanges its two capacitors at the swap, which negates x - r.

@@ -75,6 +75,8 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | level_up | cross-coupled PMOS with thick NMOS pull-downs and a thin input inverter |
 | level_down | thick inverter on vdd_logic followed by a thin inverter |
 
+The nonoverlap block also makes the reference path's phases (samp1, samp2, rpre_b, rxfer), so it has seven ports more than the four phases, their complements and the strobe. samp1 follows phi2 alone, and the reference gate is held at VREF2 whenever samp1 is off.
+
 The control runs in ngspice's d_cosim with Icarus in the conversion benches, and as its synthesised sky130_fd_sc_hd netlist at transistor level in the power and sleep benches. The netlist is built from source by `make logic` (Yosys, then `scripts/netlist_spice.py`) and is not committed.
 
 ## Estimate
