@@ -82,7 +82,7 @@ Vmeter_high drain_high x_high 0
 Cx_high x_high 0 1.05p
 Rx_high x_high hold 100k
 
-* The column's charge tolerance of 0.1 fC moves the ratio by almost 1 %, so it is tightened here.
+* The column's charge tolerance (chgtol 1e-13, that is 100 fC) moves the ratio by almost 1 %, so it is tightened here.
 .option chgtol=1e-18
 
 .control
