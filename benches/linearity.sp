@@ -28,6 +28,6 @@ Vsoc soc 0 pulse(0 {vdd_logic} {t_first} 1n 1n 99n {t_pitch})
 run
 rusage all
 set wr_singlescale
-wrdata record.dat v(req0) v(xcol.steer) v(xcol.x) v(xcol.r)
+wrdata record.dat v(req0) v(xcol.xblocks.steer) v(xcol.x) v(xcol.r)
 .endc
 .end

@@ -25,7 +25,7 @@ Cdone done 0 2f
 
 * The comparator's NOR latch has no reset and is never strobed here. From a symmetric operating point it
 * would sit metastable with both outputs at mid-rail and draw crowbar current, where silicon settles to a rail.
-.ic v(xcol.decision_h)=0 v(xcol.decision_h_b)={vdd}
+.ic v(xcol.xblocks.decision_h)=0 v(xcol.xblocks.decision_h_b)={vdd}
 
 .tran 1n {t_stop} 0 20n
 .option acct
