@@ -6,7 +6,7 @@ XPR2 ref_p2 on_b ref_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as
 XPR3 ref_p3 on_b ref_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XPR4 ref_g on_b ref_p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XMT ref_g ref_g ref_s vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ unit of the vb follower
-XMB ref_s ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ sets vb at one Vgs, small gate area for a fast wake-up
+XMB ref_s ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ W/L 0.5 lifts vb to 0.83 to 0.97 V, where the mirror output cascode has margin
 
 * VBP DRIVER
 * vbp is driven to vss, not to a diode level. The mirror standing sources are the same long stacks as XPR1 to XPR4 and stay saturated with their drains up to 1.2 V.
@@ -18,15 +18,19 @@ XPC1 cas_p1 on_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.
 XPC2 cas_p2 on_b cas_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XPC3 cas_p3 on_b cas_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XPC4 vcasc on_b cas_p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-XMC vcasc vcasc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ W/L 0.05 puts 0.30 to 0.41 V across the mirror bottom devices, room for the packet peak
+XMC vcasc vcasc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ W/L 0.035 puts vcasc at 1.3 V, so the mirror tails stay out of triode on the packet peak
 
 * VB FOLLOWER
-XMF1 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ three units of XMT at its current density, so vb sits within about 25 mV of ref_s
+XMF1 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ five units of XMT at its current density, so vb sits near ref_s
 XMF2 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMF3 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XMS1 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ three times the reference current sets the final settling of 2.1 pF
-XMS2 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XMS3 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMF4 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMF5 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMS1 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ five times the reference current sets the final settling of both 2.1 pF buckets
+XMS2 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2
+XMS3 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2
+XMS4 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2
+XMS5 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2
 
 * SLEEP CLAMPS
 XSG ref_g on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ clamp only, minimum size

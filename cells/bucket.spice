@@ -22,6 +22,27 @@ XCA18 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCA19 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCA20 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCA21 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA22 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA23 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA24 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA25 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA26 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA27 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA28 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA29 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA30 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA31 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA32 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA33 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA34 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA35 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA36 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA37 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA38 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA39 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA40 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA41 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA42 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * BUCKET B
 XCB1 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -45,13 +66,34 @@ XCB18 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCB19 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCB20 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCB21 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB22 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB23 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB24 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB25 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB26 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB27 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB28 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB29 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB30 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB31 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB32 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB33 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB34 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB35 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB36 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB37 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB38 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB39 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB40 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB41 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB42 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * EXCHANGE SWITCHES
 * Each set is gated by the signal that falls first out of level_up, so it opens before the other set closes.
-XSAX x exchange_b top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ Ron about 1 kOhm at slow, 1.05 pF settles in 8 ns
-XSBR r exchange_b top_b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ same as XSAX
-XSBX x exchange top_b vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ same as XSAX
-XSAR r exchange top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ same as XSAX
+XSAX x exchange_b top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ Ron about 2 kOhm at slow, 2.1 pF settles in 35 ns, inside phi1
+XSBR r exchange_b top_b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ same as XSAX
+XSBX x exchange top_b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ same as XSAX
+XSAR r exchange top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ same as XSAX
 
 * RESET SWITCHES
 * reset_b is left unconnected. NMOS switches pass vb at every corner, and a PMOS would need an n-well tie that the cell does not have.
@@ -60,8 +102,8 @@ XRB top_b reset vb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3
 
 * WIRING
 * The MIM bottom plates sit on vss, so no bottom-plate parasitic is added.
-Cw_a top_a vss 15f $ estimate: top-plate wire of bucket A
-Cw_b top_b vss 15f $ estimate: top-plate wire of bucket B
+Cw_a top_a vss 25f $ estimate: top-plate wire of bucket A
+Cw_b top_b vss 25f $ estimate: top-plate wire of bucket B
 Cw_x x vss 4f $ estimate: wire
 Cw_r r vss 4f $ estimate: wire
 .ends bucket

@@ -25,8 +25,12 @@ cx x 0 20f $ estimate: mirror output, branch drains, comparator input and wire o
 cr r 0 10f $ estimate: comparator input and wire on r
 
 * LOOP STATE
-* 42 fC into x sets x - r near +40 mV before the exchange.
+* 42 fC into x sets x - r near +20 mV before the exchange.
 iload 0 x pwl(0 0 1.2u 0 1.201u 2.1u 1.221u 2.1u 1.222u 0)
+
+"* The state is tens of millivolts on 0.9 V and the loss a fraction of it, so the tolerances are tightened
+* well below the column decks' own.
+.option reltol=1e-5 chgtol=1e-18
 
 .ic v(xbucket.top_a)=0 v(xbucket.top_b)=0 v(x)=0 v(r)=0
 .tran 0.1n 2.1u
@@ -63,7 +67,7 @@ let return_ratio = -b_back / b_after
 let exchange_gain = (b_back - b_after) / (b_before - b_after)
 let offset_mv = (b_after + exchange_gain * b_before) * 1000
 let settle_10ns_uv = abs(b_10ns - b_after) * 1e6
-let lost_fc = (b_before + b_after) * 1.05p * 1e15
+let lost_fc = (b_before + b_after) * 2.1p * 1e15
 
 echo "reset_settle_ns = $&reset_ns"
 echo "vb_v = $&vb_end"

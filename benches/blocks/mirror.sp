@@ -112,6 +112,35 @@ echo "vcasc_100ns_mv = $&vcasc_100ns_mv"
 echo "drift_fc = $&drift_fc"
 echo "drift_0v45_fc = $&drift_0v45_fc"
 echo "drift_0v35_fc = $&drift_0v35_fc"
+
+* CHARGE INTO OUT ACROSS THE X WINDOW
+* Net charge into out over one 400 ns cycle with the 120 fC packet, standing current included, with out
+* held from 0.45 to 1.05 V. Its slope is the mirror's share of the dependence of a cycle's charge on V(x).
+set index = 0
+foreach level 0.45 0.55 0.65 0.75 0.85 0.95 1.05
+  alter vout dc = $level
+  tran 0.2n 2.8u 0 0.5n
+  meas tran q_cycle integ i(vout) from=2u to=2.4u
+  set charge$index = $&q_cycle
+  let index = $index + 1
+  set index = $&index
+end
+let out_charge = vector(7)
+let out_charge[0] = -$charge0 * 1e15
+let out_charge[1] = -$charge1 * 1e15
+let out_charge[2] = -$charge2 * 1e15
+let out_charge[3] = -$charge3 * 1e15
+let out_charge[4] = -$charge4 * 1e15
+let out_charge[5] = -$charge5 * 1e15
+let out_charge[6] = -$charge6 * 1e15
+let centred = vector(7) * 0.1 - 0.3
+let out_slope = mean(centred * out_charge) / mean(centred * centred)
+let upper_slope = (out_charge[6] - out_charge[3]) / 0.3
+let lower_slope = (out_charge[3] - out_charge[0]) / 0.3
+print out_charge
+echo "out_slope_fc_per_v = $&out_slope"
+echo "out_slope_lower_fc_per_v = $&lower_slope"
+echo "out_slope_upper_fc_per_v = $&upper_slope"
 .endc
 
 .end

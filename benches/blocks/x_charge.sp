@@ -43,6 +43,10 @@ Xblocks vdd vdd_logic 0 v_reset v_image vref1 vref2
 + req1_l req2_l req3_l req4_l swap_l exchange_l steer_l reset_l on_l decision
 + x_mirror x_branch x_reference x_comparator x_bucket r column_blocks
 
+* The figures are tenths of a femtocoulomb per cycle. Under the column decks' charge tolerance of 100 fC
+* single levels scatter by several femtocoulombs, so it is tightened here.
+.option chgtol=1e-15
+
 .tran 1n {t_stop} 0 20n
 .save i(vm_mirror) i(vm_branch) i(vm_reference) i(vm_comparator) i(vm_bucket) i(vm_r) v(xblocks.steer)
 
@@ -81,7 +85,7 @@ while index < 6
   while cycle < 4
     let at = from + cycle * 400n + 150n
     meas tran steer_now find v(xblocks.steer) at=$&at
-    let ones[index] = ones[index] + (steer_now > 1.5)
+    let ones[index] = ones[index] + (steer_now gt 1.5)
     let cycle = cycle + 1
   end
   let index = index + 1
