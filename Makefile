@@ -7,7 +7,7 @@ CONFIG := signoff/olesum.toml
 CORNER ?= typical
 export TMPDIR := /tmp
 
-.PHONY: all logic test cpu convert clean
+.PHONY: all logic test cpu convert tight clean
 
 all: logic
 
@@ -39,6 +39,32 @@ cpu:
 
 convert: logic
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
+
+# NUMERICAL CHECK
+# The typical mismatch run and the linearity bench under the column's tolerances and under tight ones.
+# Run as make -j4 tight; it takes most of an hour on 8 cores and runs outside CI.
+TIGHT := -D reltol=1e-4 -D chgtol=1e-16
+TIGHT_RUNS := mismatch_column mismatch_tight linearity_column linearity_tight
+TIGHT_VALUES := $(foreach run,$(TIGHT_RUNS),build/tight/$(run)/spec/values.csv)
+
+tight: $(TIGHT_VALUES)
+	$(PYTHON) -m olesum.compare $^
+
+build/tight/mismatch_column/spec/values.csv: logic
+	rm -rf build/tight/mismatch_column
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner typical --samples 16 -j 3 --out build/tight/mismatch_column
+
+build/tight/mismatch_tight/spec/values.csv: logic
+	rm -rf build/tight/mismatch_tight
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner typical --samples 16 -j 4 $(TIGHT) --out build/tight/mismatch_tight
+
+build/tight/linearity_column/spec/values.csv: logic
+	rm -rf build/tight/linearity_column
+	$(SIGNOFF) sim $(CONFIG) linearity --corner typical -j 1 --out build/tight/linearity_column
+
+build/tight/linearity_tight/spec/values.csv: logic
+	rm -rf build/tight/linearity_tight
+	$(SIGNOFF) sim $(CONFIG) linearity --corner typical -j 1 $(TIGHT) --out build/tight/linearity_tight
 
 clean:
 	rm -rf build
