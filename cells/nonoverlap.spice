@@ -1,22 +1,10 @@
-.subckt nonoverlap vdd vss req1 req2 req3 req4 phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b strobe samp1 samp1_b samp2 samp2_b rpre_b rxfer rxfer_b
+.subckt nonoverlap vdd vss req1 req2 req3 req4 phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b strobe
 
 * PHASES
 Xphase1 vdd vss req1 ready4 phi1 phi1_b ready1 nonoverlap_stage
 Xphase2 vdd vss req2 ready1 phi2 phi2_b ready2 nonoverlap_stage
 Xphase3 vdd vss req3 ready2 phi3 phi3_b ready3 nonoverlap_stage
 Xphase4 vdd vss req4 ready3 phi4 phi4_b ready4 nonoverlap_stage
-
-* REFERENCE PATH PHASES
-* samp1 follows phi2 alone, so the reference gate rises after steer has picked the phi2 destination and
-* its gate-drain charge returns to that destination when the gate falls in phi3. samp2 is the OR of phi3
-* and phi4 and dips low in the gap between them.
-Xsamp1_b vdd vss phi2 samp1_b nonoverlap_inverter
-Xsamp1 vdd vss samp1_b samp1 nonoverlap_inverter
-Xsamp2_b vdd vss phi3 phi4 samp2_b nonoverlap_nor
-Xsamp2 vdd vss samp2_b samp2 nonoverlap_inverter
-Xrpre_b vdd vss phi1 phi3 rpre_b nonoverlap_nor
-Xrxfer_b vdd vss phi2 phi4 rxfer_b nonoverlap_nor
-Xrxfer vdd vss rxfer_b rxfer nonoverlap_inverter
 
 * STROBE DELAY
 * Node t1 rests at vdd and is discharged through R1 during phi1. The sense inverter is skewed to trip near
@@ -69,12 +57,7 @@ XMNf ready late_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=
 XMPf ready late_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.252 as=0.252 pd=2.04 ps=2.04  $ long L, the second half of the delay
 .ends nonoverlap_stage
 
-* REFERENCE AND STROBE GATES
-.subckt nonoverlap_inverter vdd vss in out
-XMN out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2  $ 20 fF in about 2 ns
-XMP out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  $ twice the NMOS
-.ends nonoverlap_inverter
-
+* STROBE GATE
 .subckt nonoverlap_nor vdd vss a b out
 XMNa out a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2  $ 20 fF in about 2 ns
 XMNb out b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2

@@ -10,7 +10,8 @@ module olesum_control (
     output logic [3:0]  phase_req,
     output logic        swap,
     output logic        exchange,
-    output logic        steer,         // 1: reference packet to the mirror input
+    output logic        steer,         // 1: the mirror half of the reference samples VREF1
+    output logic        steer_x,       // 1: the x half of the reference samples VREF1
     output logic        bucket_reset,
     output logic        analog_on,
     output logic [10:0] count,
@@ -46,7 +47,6 @@ module olesum_control (
     logic        active;
     logic [1:0]  phase;
     logic [10:0] cycle;
-    logic        held_decision;
 
     wire last_phase  = (phase == 2'd3);
     wire final_cycle = (cycle == cycles + 11'd1);
@@ -93,17 +93,17 @@ module olesum_control (
     end
 
     // DECISION, STEER, SWAP AND COUNT
-    // These move on the falling edge: d and steer for phi2 in phi1, steer for phi4 and the swap in phi3.
-    // The swap waits for the phi2 transfer gates to close, and steer for the reference source-node charge.
+    // These move on the falling edge. The selects rise in phi1 and fall in phi3, so the reference gates
+    // settle before the phi2 transfer and return after it. The swap waits for the phi2 transfer gates to close.
     always_ff @(negedge gated_clk or posedge pd) begin
         if (pd) begin
-            held_decision <= 1'b0;
-            steer         <= 1'b0;
-            swap          <= 1'b0;
-            count         <= 11'd0;
+            steer   <= 1'b0;
+            steer_x <= 1'b0;
+            swap    <= 1'b0;
+            count   <= 11'd0;
         end else if (active && phase == 2'd0 && !final_cycle) begin
-            held_decision <= counting && decision;
-            steer         <= counting && decision;
+            steer   <= counting && decision;
+            steer_x <= !(counting && decision);
             if (!counting) begin
                 swap  <= 1'b0;
                 count <= 11'd0;
@@ -111,7 +111,8 @@ module olesum_control (
                 count <= second_half ? count - 11'd1 : count + 11'd1;
             end
         end else if (active && phase == 2'd2) begin
-            steer <= !held_decision;
+            steer   <= 1'b0;
+            steer_x <= 1'b0;
             if (cycle == half)
                 swap <= 1'b1;
         end

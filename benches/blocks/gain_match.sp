@@ -13,16 +13,28 @@ Vreq4 req4_l 0 pulse(0 {vdd_logic} 300.5n 1n 1n 99n 400n)
 
 * STEER
 * Three lead-in cycles of d = 1, then one period of the de Bruijn sequence 0000100110101111, in which
-* every pair of successive decisions occurs four times. steer follows d 50 ns into phi1 and not d 50 ns into phi3.
+* every pair of successive decisions occurs four times. steer is d and steer_x is not d, each from 50 ns
+* into phi1 to 50 ns into phi3 and low otherwise.
 Vsteer steer_l 0 pwl(
-+ 0 0 50n 0 51n {vdd_logic} 250n {vdd_logic} 251n 0 450n 0 451n {vdd_logic} 650n {vdd_logic}
-+ 651n 0 850n 0 851n {vdd_logic} 1050n {vdd_logic} 1051n 0 1450n 0 1451n {vdd_logic} 1650n {vdd_logic}
-+ 1651n 0 1850n 0 1851n {vdd_logic} 2050n {vdd_logic} 2051n 0 2250n 0 2251n {vdd_logic} 2450n {vdd_logic}
-+ 2451n 0 2650n 0 2651n {vdd_logic} 3050n {vdd_logic} 3051n 0 3450n 0 3451n {vdd_logic} 3650n {vdd_logic}
-+ 3651n 0 3850n 0 3851n {vdd_logic} 4250n {vdd_logic} 4251n 0 4450n 0 4451n {vdd_logic} 4650n {vdd_logic}
-+ 4651n 0 5050n 0 5051n {vdd_logic} 5450n {vdd_logic} 5451n 0 5850n 0 5851n {vdd_logic} 6250n {vdd_logic}
-+ 6251n 0 6450n 0 6451n {vdd_logic} 6650n {vdd_logic} 6651n 0 6850n 0 6851n {vdd_logic} 7050n {vdd_logic}
-+ 7051n 0 7250n 0 7251n {vdd_logic} 7450n {vdd_logic} 7451n 0)
++ 0 0 50n 0 51n {vdd_logic} 250n {vdd_logic} 251n 0 450n 0 451n {vdd_logic} 650n {vdd_logic} 651n 0
++ 850n 0 851n {vdd_logic} 1050n {vdd_logic} 1051n 0
++ 2850n 0 2851n {vdd_logic} 3050n {vdd_logic} 3051n 0
++ 4050n 0 4051n {vdd_logic} 4250n {vdd_logic} 4251n 0
++ 4450n 0 4451n {vdd_logic} 4650n {vdd_logic} 4651n 0
++ 5250n 0 5251n {vdd_logic} 5450n {vdd_logic} 5451n 0
++ 6050n 0 6051n {vdd_logic} 6250n {vdd_logic} 6251n 0
++ 6450n 0 6451n {vdd_logic} 6650n {vdd_logic} 6651n 0
++ 6850n 0 6851n {vdd_logic} 7050n {vdd_logic} 7051n 0
++ 7250n 0 7251n {vdd_logic} 7450n {vdd_logic} 7451n 0)
+Vsteer_x steer_x_l 0 pwl(
++ 0 0 1250n 0 1251n {vdd_logic} 1450n {vdd_logic} 1451n 0
++ 1650n 0 1651n {vdd_logic} 1850n {vdd_logic} 1851n 0
++ 2050n 0 2051n {vdd_logic} 2250n {vdd_logic} 2251n 0
++ 2450n 0 2451n {vdd_logic} 2650n {vdd_logic} 2651n 0
++ 3250n 0 3251n {vdd_logic} 3450n {vdd_logic} 3451n 0
++ 3650n 0 3651n {vdd_logic} 3850n {vdd_logic} 3851n 0
++ 4850n 0 4851n {vdd_logic} 5050n {vdd_logic} 5051n 0
++ 5650n 0 5651n {vdd_logic} 5850n {vdd_logic} 5851n 0)
 
 * CLOCK PATH
 XUR1 vdd vdd_logic vss req1_l req1 req1_b level_up
@@ -30,10 +42,12 @@ XUR2 vdd vdd_logic vss req2_l req2 req2_b level_up
 XUR3 vdd vdd_logic vss req3_l req3 req3_b level_up
 XUR4 vdd vdd_logic vss req4_l req4 req4_b level_up
 XUST vdd vdd_logic vss steer_l steer steer_b level_up
-XPH vdd vss req1 req2 req3 req4 phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b strobe
-+ samp1 samp1_b samp2 samp2_b rpre_b rxfer rxfer_b nonoverlap
+XUSX vdd vdd_logic vss steer_x_l steer_x steer_x_b level_up
+XPH vdd vss req1 req2 req3 req4 phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b strobe nonoverlap
 Cw_steer steer 0 5f  $ estimate: wire
 Cw_steer_b steer_b 0 5f  $ estimate: wire
+Cw_steer_x steer_x 0 5f  $ estimate: wire
+Cw_steer_x_b steer_x_b 0 5f  $ estimate: wire
 Cstrobe strobe 0 20f  $ estimate: comparator clock devices and wire
 
 * REFERENCES
@@ -54,7 +68,7 @@ Cpixel_mid gate_mid 0 1p
 Cpixel_high gate_high 0 1p
 
 * BLOCKS
-XREF vdd vss vref1 vref2 samp1 samp1_b samp2 samp2_b rpre_b rxfer rxfer_b steer steer_b to_mirror to_x reference_path
+XREF vdd vss vref1 vref2 phi1_b phi2 phi2_b steer steer_b steer_x steer_x_b to_mirror to_x reference_path
 XLOW vdd vss gate_low drain_low phi1_b phi2 phi2_b input_branch
 XMID vdd vss gate_mid drain_mid phi1_b phi2 phi2_b input_branch
 XHIGH vdd vss gate_high drain_high phi1_b phi2 phi2_b input_branch
@@ -86,7 +100,7 @@ Rx_high x_high hold 100k
 .option chgtol=1e-18
 
 .control
-save i(vmeter_mirror) i(vmeter_x) i(vmeter_low) i(vmeter_mid) i(vmeter_high) v(mirror_in) v(x) v(xref.source) v(steer) v(samp1) v(samp2) v(rxfer)
+save i(vmeter_mirror) i(vmeter_x) i(vmeter_low) i(vmeter_mid) i(vmeter_high) v(mirror_in) v(x)
 tran 0.1n 7.6u 0 0.5n
 
 * CHARGE PER CYCLE
@@ -94,20 +108,14 @@ compose decision values 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1 1
 compose previous values 1 0 0 0 0 1 0 0 1 1 0 1 0 1 1 1
 let charge_x = vector(16)
 let charge_mirror = vector(16)
-let residue = vector(16)
 let index = 0
 while index < 16
   let start = 1.2u + index * 400n
   let finish = start + 400n
-  let tail_start = start + 255n
-  let tail_end = start + 298n
   meas tran q_x integ i(vmeter_x) from=$&start to=$&finish
   meas tran q_mirror integ i(vmeter_mirror) from=$&start to=$&finish
-  meas tran tail_x integ i(vmeter_x) from=$&tail_start to=$&tail_end
-  meas tran tail_mirror integ i(vmeter_mirror) from=$&tail_start to=$&tail_end
   let charge_x[index] = q_x
   let charge_mirror[index] = q_mirror
-  let residue[index] = decision[index] * tail_x + (1 - decision[index]) * tail_mirror
   let index = index + 1
 end
 meas tran q_low integ i(vmeter_low) from=1.2u to=7.6u
@@ -137,7 +145,6 @@ let packet_slope_ff = slope * 1e15
 let packet_bow_pct = (q_mid - (q_low + q_high) / 2) / 16 / unit * 100
 let lag_pct = fit_c / ref_difference * 100
 let pattern_pct = fit_e / ref_difference * 100
-let residue_pct = mean(residue) / unit * 100
 let mirror_in_v = mean(v(mirror_in))
 let x_v = mean(v(x))
 echo "gain_ratio = $&gain_ratio"
@@ -146,7 +153,6 @@ echo "packet_slope_ff = $&packet_slope_ff"
 echo "packet_bow_pct = $&packet_bow_pct"
 echo "lag_pct = $&lag_pct"
 echo "pattern_pct = $&pattern_pct"
-echo "residue_pct = $&residue_pct"
 echo "mirror_in_v = $&mirror_in_v"
 echo "x_v = $&x_v"
 .endc

@@ -20,31 +20,23 @@ Cw_req2 req2 0 5f  $ estimate: wire
 Cw_req3 req3 0 5f  $ estimate: wire
 Cw_req4 req4 0 5f  $ estimate: wire
 
-X1 vdd vss req1 req2 req3 req4 phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b strobe
-+ samp1 samp1_b samp2 samp2_b rpre_b rxfer rxfer_b nonoverlap
+X1 vdd vss req1 req2 req3 req4 phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b strobe nonoverlap
 
 * LOADS
-* Switch gates of both input branches hang on phi1_b, phi2 and phi2_b.
+* Switch gates of both input branches and both reference halves hang on phi1_b, phi2 and phi2_b.
 Cphi1 phi1 0 10f  $ estimate: wire
-Cphi2 phi2 0 45f  $ estimate: two branch switch gates and wire
+Cphi2 phi2 0 85f  $ estimate: four transfer gates and wire
 Cphi3 phi3 0 10f  $ estimate: wire
 Cphi4 phi4 0 10f  $ estimate: wire
-Cphi1_b phi1_b 0 45f  $ estimate: two branch switch gates and wire
-Cphi2_b phi2_b 0 45f  $ estimate: two branch switch gates and wire
+Cphi1_b phi1_b 0 85f  $ estimate: four precharge gates and wire
+Cphi2_b phi2_b 0 85f  $ estimate: four transfer gates and wire
 Cphi3_b phi3_b 0 10f  $ estimate: wire
 Cphi4_b phi4_b 0 10f  $ estimate: wire
 Cstrobe strobe 0 20f  $ estimate: comparator clock devices and wire
-Csamp1 samp1 0 15f  $ estimate: reference sampling gate and wire
-Csamp1_b samp1_b 0 15f  $ estimate: reference sampling gate and wire
-Csamp2 samp2 0 15f  $ estimate: reference sampling gate and wire
-Csamp2_b samp2_b 0 15f  $ estimate: reference sampling gate and wire
-Crpre_b rpre_b 0 20f  $ estimate: reference precharge gate and wire
-Crxfer rxfer 0 20f  $ estimate: reference transfer gate and wire
-Crxfer_b rxfer_b 0 20f  $ estimate: reference transfer gate and wire
 
 .control
 save v(phi1) v(phi2) v(phi3) v(phi4) v(phi1_b) v(phi2_b) v(phi3_b) v(phi4_b) v(strobe)
-+ v(samp1) v(samp1_b) v(samp2) v(samp2_b) v(rpre_b) v(rxfer) v(rxfer_b) v(vdd) i(vdd)
++ v(vdd) i(vdd)
 tran 0.05n 1500n
 let half = v(vdd)[0] / 2
 
@@ -98,49 +90,6 @@ let strobe_margin_ns = (phi1_fall2 - strobe_fall2) * 1e9
 meas tran strobe_area integ v(strobe) from=450n to=850n
 let strobe_high_ns = strobe_area / v(vdd)[0] * 1e9
 
-* REFERENCE PATH PHASES
-* Both reference sampling phases dip in the gap inside their own pair of phases, which adds two edges a cycle.
-meas tran samp1_fall4 when v(samp1)=$&half fall=4
-meas tran samp1_b_rise4 when v(samp1_b)=$&half rise=4
-meas tran samp1_rise3 when v(samp1)=$&half rise=3
-meas tran samp1_b_fall3 when v(samp1_b)=$&half fall=3
-meas tran samp2_rise3 when v(samp2)=$&half rise=3
-meas tran samp2_b_fall3 when v(samp2_b)=$&half fall=3
-meas tran samp2_fall2 when v(samp2)=$&half fall=2
-meas tran samp2_b_rise2 when v(samp2_b)=$&half rise=2
-let samp_gaps = vector(8)
-let samp_gaps[0] = samp2_rise3 - samp1_fall4
-let samp_gaps[1] = samp2_rise3 - samp1_b_rise4
-let samp_gaps[2] = samp2_b_fall3 - samp1_fall4
-let samp_gaps[3] = samp2_b_fall3 - samp1_b_rise4
-let samp_gaps[4] = samp1_rise3 - samp2_fall2
-let samp_gaps[5] = samp1_rise3 - samp2_b_rise2
-let samp_gaps[6] = samp1_b_fall3 - samp2_fall2
-let samp_gaps[7] = samp1_b_fall3 - samp2_b_rise2
-let samp_gap_ns = vecmin(samp_gaps) * 1e9
-meas tran rpre_b_rise3 when v(rpre_b)=$&half rise=3
-meas tran rpre_b_fall4 when v(rpre_b)=$&half fall=4
-meas tran rpre_b_rise4 when v(rpre_b)=$&half rise=4
-meas tran rpre_b_fall5 when v(rpre_b)=$&half fall=5
-meas tran rxfer_rise3 when v(rxfer)=$&half rise=3
-meas tran rxfer_fall3 when v(rxfer)=$&half fall=3
-meas tran rxfer_rise4 when v(rxfer)=$&half rise=4
-meas tran rxfer_fall4 when v(rxfer)=$&half fall=4
-meas tran rxfer_b_fall3 when v(rxfer_b)=$&half fall=3
-meas tran rxfer_b_rise3 when v(rxfer_b)=$&half rise=3
-meas tran rxfer_b_fall4 when v(rxfer_b)=$&half fall=4
-meas tran rxfer_b_rise4 when v(rxfer_b)=$&half rise=4
-let reference_gaps = vector(8)
-let reference_gaps[0] = rxfer_b_fall3 - rpre_b_rise3
-let reference_gaps[1] = rxfer_rise3 - rpre_b_rise3
-let reference_gaps[2] = rpre_b_fall4 - rxfer_fall3
-let reference_gaps[3] = rpre_b_fall4 - rxfer_b_rise3
-let reference_gaps[4] = rxfer_rise4 - rpre_b_rise4
-let reference_gaps[5] = rpre_b_fall5 - rxfer_fall4
-let reference_gaps[6] = rxfer_b_fall4 - rpre_b_rise4
-let reference_gaps[7] = rpre_b_fall5 - rxfer_b_rise4
-let reference_gap_ns = vecmin(reference_gaps) * 1e9
-
 * SUPPLY
 meas tran cycle_current avg i(vdd) from=450n to=850n
 meas tran idle_current avg i(vdd) from=1400n to=1500n
@@ -156,8 +105,6 @@ echo "strobe_delay_ns = $&strobe_delay_ns"
 echo "strobe_width_ns = $&strobe_width_ns"
 echo "strobe_margin_ns = $&strobe_margin_ns"
 echo "strobe_high_ns = $&strobe_high_ns"
-echo "samp_gap_ns = $&samp_gap_ns"
-echo "reference_gap_ns = $&reference_gap_ns"
 echo "power_uw = $&power_uw"
 echo "idle_na = $&idle_na"
 .endc

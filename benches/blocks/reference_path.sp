@@ -12,21 +12,16 @@ Rref2_d1 ref2_source vref2_d1 2k
 Rref1_d0 ref1_source vref1_d0 2k
 Rref2_d0 ref2_source vref2_d0 2k
 
-* COMBINED PHASES
-Vpre pre_b 0 pulse({vdd} 0 3n 1n 1n 94n 200n)
-Vxfer xfer 0 pulse(0 {vdd} 103n 1n 1n 94n 200n)
-Vxfer_b xfer_b 0 pulse({vdd} 0 103n 1n 1n 94n 200n)
-Vsamp1 samp1 0 pulse(0 {vdd} 102n 1n 1n 95n 400n)
-Vsamp1_b samp1_b 0 pulse({vdd} 0 102n 1n 1n 95n 400n)
-Vsamp2 samp2 0 pulse(0 {vdd} 202n 1n 1n 195n 400n)
-Vsamp2_b samp2_b 0 pulse({vdd} 0 202n 1n 1n 195n 400n)
-
-* STEER
-* d = 1 sends REF1 to the mirror and REF2 to x, d = 0 the other way round.
-Vsteer_d1 steer_d1 0 pulse(0 {vdd} 50n 1n 1n 199n 400n)
-Vsteer_b_d1 steer_b_d1 0 pulse({vdd} 0 50n 1n 1n 199n 400n)
-Vsteer_d0 steer_d0 0 pulse(0 {vdd} 250n 1n 1n 199n 400n)
-Vsteer_b_d0 steer_b_d0 0 pulse({vdd} 0 250n 1n 1n 199n 400n)
+* PHASES
+* Precharge in phi1 and transfer in phi2, as in the column. The select of the half that takes VREF1
+* rises 50 ns into phi1 and falls 50 ns into phi3.
+Vpre pre_b 0 pulse({vdd} 0 3n 1n 1n 94n 400n)
+Vxfer xfer 0 pulse(0 {vdd} 103n 1n 1n 94n 400n)
+Vxfer_b xfer_b 0 pulse({vdd} 0 103n 1n 1n 94n 400n)
+Vselect select 0 pulse(0 {vdd} 50n 1n 1n 199n 400n)
+Vselect_b select_b 0 pulse({vdd} 0 50n 1n 1n 199n 400n)
+Vidle idle 0 0
+Vidle_b idle_b 0 {vdd}
 
 * LOADS
 Vmeter_m1 mirror_d1 mirror_load_d1 0
@@ -43,14 +38,15 @@ Cx_d0 x_load_d0 0 1p
 Rx_d0 x_load_d0 hold 100k
 Vhold hold 0 0.8
 
-X1 vdd vss vref1_d1 vref2_d1 samp1 samp1_b samp2 samp2_b pre_b xfer xfer_b steer_d1 steer_b_d1 mirror_d1 x_d1 reference_path
-X0 vdd vss vref1_d0 vref2_d0 samp1 samp1_b samp2 samp2_b pre_b xfer xfer_b steer_d0 steer_b_d0 mirror_d0 x_d0 reference_path
+* d = 1 in every cycle of X1 (VREF1 into the mirror, VREF2 into x), d = 0 in every cycle of X0
+X1 vdd vss vref1_d1 vref2_d1 pre_b xfer xfer_b select select_b idle idle_b mirror_d1 x_d1 reference_path
+X0 vdd vss vref1_d0 vref2_d0 pre_b xfer xfer_b idle idle_b select select_b mirror_d0 x_d0 reference_path
 
 * Tight charge tolerance because the default chgtol of 10 fC is the size of the effect measured.
 .option reltol=1e-5 abstol=1e-15 chgtol=1e-18
 
 .control
-save i(vmeter_m1) i(vmeter_x1) i(vmeter_m0) i(vmeter_x0) v(x1.source) v(x1.gate)
+save i(vmeter_m1) i(vmeter_x1) i(vmeter_m0) i(vmeter_x0) v(x1.xhm.source) v(x1.xhx.source)
 tran 0.1n 2.0u 0 0.5n
 
 * CHARGE PER CYCLE
@@ -60,21 +56,18 @@ meas tran q_mirror_d0 integ i(vmeter_m0) from=1.6u to=2.0u
 meas tran q_x_d0 integ i(vmeter_x0) from=1.6u to=2.0u
 meas tran q_x_d1_before integ i(vmeter_x1) from=1.2u to=1.6u
 
-* RESIDUE
-* Start 2 ns after the steer edge to leave out the steering switch channel charge, which returns on the next edge.
-meas tran residue_d1 integ i(vmeter_x1) from=1.852u to=1.903u
-meas tran residue_d0 integ i(vmeter_m0) from=1.852u to=1.903u
-meas tran source_ref1 find v(x1.source) at=1.797u
-meas tran source_ref2 find v(x1.source) at=1.997u
+* LATE CHARGE
+* What a destination takes in phi4, after the n-well charge of a VREF1 packet has left in phi3
+meas tran late_mirror_d1 integ i(vmeter_m1) from=1.9u to=2.0u
+meas tran source_ref1 find v(x1.xhm.source) at=1.797u
+meas tran source_ref2 find v(x1.xhx.source) at=1.797u
 
 * FIGURES
 let unit = 50f * 1.2
 let ref_difference_d1 = (q_x_d1 - q_mirror_d1) / unit
 let ref_difference_d0 = (q_mirror_d0 - q_x_d0) / unit
-let residue_fc = residue_d1 * 1e15
-let residue_pct = residue_d1 / unit * 100
-let residue_ref1_pct = residue_d1 / (q_mirror_d1 + residue_d1) * 100
-let residue_d0_pct = residue_d0 / unit * 100
+let half_match = (q_mirror_d1 - q_x_d0) / q_x_d0
+let late_pct = late_mirror_d1 / unit * 100
 let repeat_fc = (q_x_d1 - q_x_d1_before) * 1e15
 let mirror_d1_fc = q_mirror_d1 * 1e15
 let x_d1_fc = q_x_d1 * 1e15
@@ -87,10 +80,11 @@ echo "mirror_d0_fc = $&mirror_d0_fc"
 echo "x_d0_fc = $&x_d0_fc"
 echo "ref_difference_d1 = $&ref_difference_d1"
 echo "ref_difference_d0 = $&ref_difference_d0"
-echo "residue_fc = $&residue_fc"
-echo "residue_pct = $&residue_pct"
-echo "residue_ref1_pct = $&residue_ref1_pct"
-echo "residue_d0_pct = $&residue_d0_pct"
+echo "half_match = $&half_match"
+echo "late_pct = $&late_pct"
 echo "repeat_fc = $&repeat_fc"
+echo "source_ref1_v = $&source_ref1"
+echo "source_ref2_v = $&source_ref2"
 .endc
+
 .end
