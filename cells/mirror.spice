@@ -13,11 +13,11 @@ XPO4 out vbp out_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.25
 * INPUT SIDE
 * Keep the bottom pair near 24 um2. Settling within the phase falls off steeply with area (a 40 um2 pair
 * leaves 0.6 % of a 120 fC packet for the next cycle), while the standing drift only grows as 1/sqrt(area).
-XMI tail_in in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ W/L 6 stays saturated on the packet peak with its drain near 0.4 V, in rests at 0.65 to 0.83 V
-XCI in vcasc tail_in vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=3 as=4.5 pd=1.2 ps=7.2 $ two fingers, sized with the vcasc diode so the tail sits at 0.36 to 0.50 V
+XMI tail_in in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=5.4 as=8.1 pd=1.8 ps=10.8 $ W/L 9 in two fingers stays saturated on the packet peak of two packets in one phase
+XCI in vcasc tail_in vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=3 as=4.5 pd=1.2 ps=7.2 $ two fingers, sized with the vcasc diode so the pair keeps its saturation voltage on the packet peak
 
 * OUTPUT SIDE
-XMO tail_out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=7.2 as=7.2 pd=25.2 ps=25.2 $ matched to XMI
+XMO tail_out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=5.4 as=8.1 pd=1.8 ps=10.8 $ matched to XMI
 XCO out vcasc tail_out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=3 as=4.5 pd=1.2 ps=7.2 $ matched to XCI, two fingers keep its drain junction on x small
 
 * WIRING

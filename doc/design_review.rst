@@ -72,3 +72,73 @@ Second review
      - serious
      - The swap changes on the falling clock edge inside phi3, as steer does.
      - INL in linearity and convert.
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block and its runs were repeated from a fresh clone. Each finding below has a run in the project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The charge that reaches x depends on V(x), G = -0.0075 per cycle at typical and -0.011 at fast, and the exchange leaves x B_mid higher in the second half, so E is wrong by (N/2) G B_mid / D_v. The exchange also loses part of B_mid.
+     - serious
+     - The x charge bench meters every block's charge into x with x held at six levels. It showed two causes: the reference follower's steered drain node carrying C_d (V(x) - V(mirror_in)) into the mirror input (about -5 fC/V), and the mirror output cascode near its edge at the old x level. The reference path now has two halves on fixed drains, the mirror tail and vcasc were reset and vb lifted so that x sits where the mirror has margin, and the buckets are 42 C, which halves G and the exchange loss for a given charge.
+     - ``benches/blocks/x_charge.sp`` at three corners, ``benches/blocks/bucket.sp`` (exchange gain), offset sigma in mismatch at every corner.
+   * - The gain of the 0.8 V mismatch conversion is 0.980 at typical and 0.954 at fast, and convert reads 1.3 % low at typical.
+     - serious
+     - The steered reference drain and the reference source-node tail across the phi3 steer edge both moved charge between destinations as a function of the decision pattern. With fixed drains both are gone. What remains is measured by the gain-match bench and carried in the model.
+     - convert at every corner, ``benches/blocks/gain_match.sp``, the model's gain row (pending).
+   * - A single sample's offset is not reproducible across simulator tolerances, because the decision pattern is chaotic and G turns a different pattern into a different offset.
+     - serious
+     - Statistics are compared, not samples. ``make tight`` reruns the typical mismatch run and the linearity bench under reltol 1e-4 and chgtol 1e-16 and prints both sets of figures.
+     - ``make tight``, recorded in ``doc/numerical_check.rst``.
+   * - CI takes 63 minutes.
+     - serious
+     - Where the time points go was measured, and the decks were changed without shortening a conversion or dropping a sample.
+     - The per-bench CPU table printed at the end of every CI run.
+
+Review of the two-follower reference path
+-----------------------------------------
+
+The change of the reference path to two halves on fixed drains was reviewed from the specification and the changed plan alone, with hand calculations and no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Gated from phi2 through a NAND, the VREF1 switch would close after the transfer gate opened. The source node starts only a little above its VREF1 end point (2.74 V against 2.5 V at slow), so the follower would drain past it with its gate still at VREF2, 2 to 13 % of C (VREF1 - VREF2) at slow. The falling edge has the same hazard.
+     - serious
+     - Each half's select comes from the control as a register output. It rises on the falling clock edge in phi1 and falls on the falling clock edge in phi3, so the gate settles 50 ns before the transfer gate opens and returns 50 ns after it closes.
+     - ``benches/blocks/reference_path.sp``, ``benches/blocks/gain_match.sp``, convert at every corner.
+   * - A NAND and an inverter give overlapping drives, so the VREF1 and VREF2 switches conduct together for a fraction of a nanosecond and move 8 to 23 fC between the references every cycle.
+     - minor
+     - The selects come from level shifters whose falling output moves first, the VREF2 switch is a lone NMOS on select_b, and both edges fall 50 ns away from any transfer. Exactly one half switches in each cycle, so what remains does not depend on the decision.
+     - ``benches/blocks/gain_match.sp`` (pattern term).
+   * - G is not shown to be within its budget after the change. With vb at 0.83 V at fast, x reaches 0.90 V, where a follower with its gate at 0.3 V keeps only 0.14 V across it.
+     - serious
+     - G is held to 1e-3 of C_B (2.1 fC/V with 42 C buckets). The x charge bench runs at all three corners, and its reference and branch slopes at the top of the window are read against the follower headroom.
+     - ``benches/blocks/x_charge.sp`` at three corners, the crossings run.
+   * - The excursion line of the budget table assumed 21 C.
+     - minor
+     - Recomputed for the change: x - vb stays within about 2.9 V x C, 69 mV on 42 C.
+     - convert at every corner (x window printed).
+   * - The bookkeeping of a VREF1 packet needs C (VDD - VREF1 - Vth) above C_w (VREF1 - VREF2), so the source node must stay under about 0.25 C, and a 25 fF unit would clip.
+     - minor
+     - The source node of each half is the input branch's (7 fF well, 1 fF wire and the transfer gate junctions, under 0.25 C). The 25 fF fallback unit is dropped.
+     - ``benches/blocks/reference_path.sp`` (source levels at the end of transfer).
+   * - The area statement left out the doubled buckets: the array grows from 46 to 89 units, and longer x and r wiring adds to the exchange loss.
+     - minor
+     - Area restated. The unexchanged parasitics of x and r are held against the exchange loss in the bucket bench, where they stand at about 2 %.
+     - ``benches/blocks/bucket.sp``, the drawn core.
+
+Checked and found sound: the charge bookkeeping over one cycle and a whole conversion (both thresholds and the common terms cancel, and M = N (V_RESET - V_IMAGE)/(VREF1 - VREF2) with equal units), the gain spread per unit of capacitor mismatch (down from 1.22 to 1.0 of a unit's), the n-well charge landing in each half's own drain inside the cycle, the decision and select timing, the mirror with two packets in one phase, the reference load, power, sleep and wake-up.

@@ -70,6 +70,29 @@ The PMOS stays at 2 um, where its turn-off charge balances the NMOS.
 Mirror, bucket and bias
 -----------------------
 
+**Charge into x fell with V(x) at 7.5 fC/V.**
+The first cut's offset spread followed the level of x in each half.
+The x charge bench showed two causes.
+The reference follower's drain node was steered between mirror_in and x every cycle and carried C_d (V(x) - V(mirror_in)) into the mirror input, which removed it from x a second time (about -5 fC/V with C_d near 5 fF).
+The mirror output cascode sat near its edge, because x rested at about 0.7 V above a tail of 0.35 V, and the pair went into triode on the packet peak.
+The reference path now has two halves on fixed drains, the mirror pair is W/L 6 with vcasc at 1.3 V, vb is lifted to 0.83 to 0.97 V, and the buckets are 42 C.
+The total slope at the x level is now about -2 fC/V at typical, -3.5 fC/V at fast and -1 to -2 fC/V at slow, 1.0e-3, 1.7e-3 and 0.5e-3 to 1e-3 of C_B.
+
+**x charge readings scattered under the column's tolerances.**
+With chgtol 1e-13 the reference charge at single x levels jumped by -7 and +9 fC, which looked like a strong dependence on V(x).
+A rerun with chgtol 1e-15 gave smooth readings within 0.1 fC of a straight line.
+The x charge bench sets chgtol 1e-15 for itself.
+
+**Exchange lost 2.4 % of the loop state with 2.1 pF buckets.**
+Doubling the buckets was expected to halve the first cut's loss, but the bucket bench still read an exchange gain of 0.977.
+Two exchanges in a row separate the loss from the offset of the switch charge, and the loss matches the parasitics that stay behind on x and r, about 48 fF against 2.1 pF.
+The exchange switches are now W = 2 and the mirror cascodes have two fingers, which brought the loss to 2.0 %.
+It is still twice the 1 % budget, and the charge sharing itself sets it.
+
+**Bigger mirror pair settled too slowly.**
+A W = 24, L = 4 pair with L = 2 cascodes cut the mirror's own slope by only 0.05 to 0.2 fC/V and left 4 to 5 % of a packet unmirrored after 100 ns.
+It was dropped.
+
 **vbp as a PMOS diode settled in 1.26 us.**
 A strong-inversion diode with a 2 V swing and 0.3 pF of source gates, fed by under 1 uA, is slow.
 vbp is now a rail (vss when on) and the standing sources are long gate-at-zero stacks, which settle in 170 ns.
@@ -105,6 +128,10 @@ The thin devices are now L=0.5, under 1 nA each.
 **An RC strobe timer could not hold the 10 to 15 ns window.**
 Resistor and MIM corners together spread the delay by a factor of 1.67.
 The timer node is discharged and sensed by an inverter that trips near the NMOS threshold, whose corner shift cancels most of the RC spread (11.2, 12.5 and 14.2 ns).
+
+**Nonoverlap bench measured edges that no longer existed.**
+After samp1 was made to follow phi2 alone, the block bench still measured a fourth falling edge of samp1 and printed a zero gap at every corner.
+The reference phases have since left the block, and the bench measures the four phases and the strobe only.
 
 **Non-overlap gap only 2.2 ns at typical.**
 Symmetric feedback inverters gave too short a gap.

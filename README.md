@@ -1,15 +1,16 @@
 # olesum
 
-olesum is a column-parallel incremental delta-sigma converter for a CMOS image sensor in SKY130. One column turns a pixel's reset and signal levels into a signed count whose offset and gain hold no transistor threshold. Each input branch precharges a 50 fF MIM capacitor to VDD and lets it discharge through a PMOS source follower until the follower cuts off, so each packet is C (VDD - V - Vth). The two input paths swap halfway through the conversion, which cancels both follower thresholds, and one reference follower fed with VREF1 and VREF2 in turn cancels its own threshold. The count is M = N (V_RESET - V_IMAGE) / (VREF1 - VREF2), so the range follows the reference span and no PGA is needed. The product mode is N = 1024 cycles at 10 MHz, about 10 bits.
+olesum is a column-parallel incremental delta-sigma converter for a CMOS image sensor in SKY130. One column turns a pixel's reset and signal levels into a signed count whose offset and gain hold no transistor threshold. Each input branch precharges a 50 fF MIM capacitor to VDD and lets it discharge through a PMOS source follower until the follower cuts off, so each packet is C (VDD - V - Vth). The two input paths swap halfway through the conversion, which cancels both follower thresholds. The reference path has two such branches, one draining into the mirror input and one into x. The decision picks which of them samples VREF1 while the other samples VREF2, so the feedback step is C (VREF1 - VREF2) for either sign and holds neither reference threshold. The count is M = N (V_RESET - V_IMAGE) / (VREF1 - VREF2), so the range follows the reference span and no PGA is needed. The product mode is N = 1024 cycles at 10 MHz, about 10 bits.
 
 ```
  v_reset ──┐            gate_l ── input_branch L ── mirror_in ──► mirror (NMOS cascode) ──┐ sinks k x in
  v_image ──┴ path_swap ─┤                                               ▲                  ▼
                         gate_r ── input_branch R ─────────────────────────────────────► x ─┐ bucket:
- vref1, vref2 ── reference_path ── steer ──► mirror_in  or  x                              │ Ca, Cb exchanged
-                                                                                   r ◄─────┘ at the swap
+ vref1, vref2 ── reference_path ── half M (VREF1 if d) ──► mirror_in     ▲                 │ Ca, Cb exchanged
+                                └─ half X (VREF1 if not d) ───────────────┘                │ at the swap
+                                                                                   r ◄─────┘
  clk, pd, soc ──► olesum_control ◄── level_down ◄── comparator (x against r)
-                      │ phase_req[4], swap, exchange, steer, bucket_reset, analog_on
+                      │ phase_req[4], swap, exchange, steer, steer_x, bucket_reset, analog_on
                       └──► level_up ──► nonoverlap ──► phi1..phi4, complements, strobe (3.3 V)
 ```
 
@@ -65,17 +66,19 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | Block | Content |
 |---|---|
 | input_branch | 50 fF MIM, precharge PMOS, transfer gate, PMOS follower 4/2 with its body on its source |
-| reference_path | the same branch with VREF1 and VREF2 sampling gates on the follower gate and NMOS steering switches on its drain |
+| reference_path | two copies of the input branch, one on mirror_in and one on x, each with VREF1 and VREF2 sampling switches on its follower gate |
 | path_swap | four transmission gates that exchange V_RESET and V_IMAGE between the follower gates |
-| mirror | wide-swing cascoded NMOS mirror (4/8 pair, 4/2 cascodes) with long PMOS standing sources into both sides |
-| bucket | two buckets of 21 separate 50 fF units, NMOS exchange and reset switches |
-| bias | long PMOS stacks with their gates on a rail, NMOS diode stack for vcasc, a three-unit follower for vb |
+| mirror | wide-swing cascoded NMOS mirror (12/2 pair, 10/1 cascodes in two fingers) with long PMOS standing sources into both sides |
+| bucket | two buckets of 42 separate 50 fF units, NMOS exchange and reset switches |
+| bias | long PMOS stacks with their gates on a rail, NMOS diodes for vcasc and vb, a five-unit follower for vb |
 | comparator | PMOS-input StrongARM with a NOR latch |
-| nonoverlap | four-phase NOR ring at 3.3 V fed back from its final drivers, strobe timer, reference phases |
+| nonoverlap | four-phase NOR ring at 3.3 V fed back from its final drivers, strobe timer |
 | level_up | cross-coupled PMOS with thick NMOS pull-downs and a thin input inverter |
 | level_down | thick inverter on vdd_logic followed by a thin inverter |
 
-The nonoverlap block also makes the reference path's phases (samp1, samp2, rpre_b, rxfer), so it has seven ports more than the four phases, their complements and the strobe. samp1 follows phi2 alone, and the reference gate is held at VREF2 whenever samp1 is off.
+Every packet moves in phi2. The input branches and both reference halves precharge in phi1 and transfer in phi2, and phi3 and phi4 leave the mirror and the buckets to settle before the strobe. The reference selects (steer for the mirror half, steer_x for the x half) are control outputs that rise on the falling clock edge in phi1 and fall on the falling clock edge in phi3, so each follower gate is at its reference 50 ns before its transfer gate opens. At all other times both gates rest at VREF2.
+
+The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies to it. Every bias comes from long PMOS stacks with their gates on a rail, driven into diode-connected NMOS devices (bias) or into the mirror, and the only feedback loop is the modulator itself, closed through the clocked comparator and the control. The comparator is a latch that is reset every cycle, and the vb follower is an open-loop source follower.
 
 The control runs in ngspice's d_cosim with Icarus in the conversion benches, and as its synthesised sky130_fd_sc_hd netlist at transistor level in the power and sleep benches. The netlist is built from source by `make logic` (Yosys, then `scripts/netlist_spice.py`) and is not committed.
 
