@@ -75,8 +75,9 @@ The first cut's offset spread followed the level of x in each half.
 The x charge bench showed two causes.
 The reference follower's drain node was steered between mirror_in and x every cycle and carried C_d (V(x) - V(mirror_in)) into the mirror input, which removed it from x a second time (about -5 fC/V with C_d near 5 fF).
 The mirror output cascode sat near its edge, because x rested at about 0.7 V above a tail of 0.35 V, and the pair went into triode on the packet peak.
-The reference path now has two halves on fixed drains, the mirror pair is W/L 6 with vcasc at 1.3 V, vb is lifted to 0.83 to 0.97 V, and the buckets are 42 C.
-The total slope at the x level is now about -2 fC/V at typical, -3.5 fC/V at fast and -1 to -2 fC/V at slow, 1.0e-3, 1.7e-3 and 0.5e-3 to 1e-3 of C_B.
+The reference path now has two halves on fixed drains, vb is lifted to 0.83 to 0.97 V, and the buckets are 42 C.
+With a W/L 6 mirror pair and vcasc at 1.3 V the slope at the x level was still -3.3 to -3.6 fC/V at fast, where both phi2 packets drive the mirror pair into triode on their common peak, and the fast mismatch run read an offset sigma of 1.42 mV.
+The pair is now W/L 9 and vcasc is near 1.4 V. The slope at the x level is -0.8 to -2.2 fC/V at typical, -1.2 to -1.4 fC/V at fast and -0.3 to -1.2 fC/V at slow, at most 1.0e-3 of C_B.
 
 **x charge readings scattered under the column's tolerances.**
 With chgtol 1e-13 the reference charge at single x levels jumped by -7 and +9 fC, which looked like a strong dependence on V(x).
