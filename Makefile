@@ -7,7 +7,7 @@ CONFIG := signoff/olesum.toml
 CORNER ?= typical
 export TMPDIR := /tmp
 
-.PHONY: all logic test cpu convert tight clean
+.PHONY: all logic test cpu convert tight crossings clean
 
 all: logic
 
@@ -65,6 +65,27 @@ build/tight/linearity_column/spec/values.csv: logic
 build/tight/linearity_tight/spec/values.csv: logic
 	rm -rf build/tight/linearity_tight
 	$(SIGNOFF) sim $(CONFIG) linearity --corner typical -j 1 $(TIGHT) --out build/tight/linearity_tight
+
+# CROSSINGS
+# Every block bench at the standard corners and at the crossings of the specification's ranges, outside CI.
+CROSSINGS_OUT ?= build/crossings
+CORNERS_ALL := typical slow fast slow_cold fast_hot_low slow_low_rc fast_high_rc
+BLOCK_BENCHES := input_branch reference_path gain_match path_swap mirror x_charge bucket bias \
+                 comparator nonoverlap level_up level_down
+comma := ,
+empty :=
+space := $(empty) $(empty)
+listed = $(subst $(space),$(comma),$(strip $(1)))
+
+crossings: logic
+	$(SIGNOFF) sim benches/crossings.toml $(addprefix blk_,$(BLOCK_BENCHES)) -j 2 \
+	    --corner $(call listed,$(CORNERS_ALL)) --out $(CROSSINGS_OUT); \
+	simulated=$$?; \
+	$(PYTHON) scripts/crossings.py $(CROSSINGS_OUT)/spec --corners $(call listed,$(CORNERS_ALL)) \
+	    --benches $(call listed,$(addprefix blk_,$(BLOCK_BENCHES))) > $(CROSSINGS_OUT)/table.md; \
+	tabled=$$?; \
+	cat $(CROSSINGS_OUT)/table.md; \
+	test $$simulated = 0 -a $$tabled = 0
 
 clean:
 	rm -rf build
