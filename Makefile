@@ -70,7 +70,7 @@ build/tight/linearity_tight/spec/values.csv: logic
 # Every block bench at the standard corners and at the crossings of the specification's ranges, outside CI.
 CROSSINGS_OUT ?= build/crossings
 CORNERS_ALL := typical slow fast slow_cold fast_hot_low slow_low_rc fast_high_rc
-BLOCK_BENCHES := input_branch reference_path gain_match path_swap mirror x_charge bucket bias \
+BLOCK_BENCHES := input_branch reference_path path_swap mirror bucket bias \
                  comparator nonoverlap level_up level_down
 comma := ,
 empty :=

@@ -21,16 +21,18 @@ XPC4 vcasc on_b cas_p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=
 XMC vcasc vcasc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ W/L 0.026 puts vcasc near 1.4 V, so the mirror tails stay out of triode on the packet peak
 
 * VB FOLLOWER
-XMF1 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ five units of XMT at its current density, so vb sits near ref_s
+XMF1 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ six units of XMT at its current density, so vb sits near ref_s
 XMF2 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMF3 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMF4 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMF5 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XMS1 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ five times the reference current sets the final settling of both 2.1 pF buckets
+XMF6 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMS1 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ six times the reference current settles both 2.1 pF buckets within 1 us at 2.97 V and 85 C
 XMS2 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2
 XMS3 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2
 XMS4 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2
 XMS5 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2
+XMS6 vb ref_s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2
 
 * SLEEP CLAMPS
 XSG ref_g on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ clamp only, minimum size

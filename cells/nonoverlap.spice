@@ -11,7 +11,7 @@ Xphase4 vdd vss req4 ready3 phi4 phi4_b ready4 nonoverlap_stage
 * the NMOS threshold. At slow that threshold is higher and vdd lower, which shortens the discharge to the
 * trip point and offsets most of the higher R and C there.
 XMNdischarge1 r1_end phi1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04  $ minimum, R1 sets the current
-XR1 t1 r1_end vss sky130_fd_pr__res_high_po_0p35 l=275  $ 250 kOhm, a small C1 saves power
+XR1 t1 r1_end vss sky130_fd_pr__res_high_po_0p35 l=300  $ 270 kOhm, keeps the strobe 10 ns after phi1 with low R and C at slow
 XMPrestore1 t1 phi1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04  $ minimum, t1 has 300 ns to recover
 XC1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ 15 fF
 XMNsense1 d1 t1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  $ strong NMOS puts the trip point near its threshold
