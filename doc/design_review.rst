@@ -97,11 +97,11 @@ The first cut was read block by block and its runs were repeated from a fresh cl
    * - A single sample's offset is not reproducible across simulator tolerances, because the decision pattern is chaotic and G turns a different pattern into a different offset.
      - serious
      - Statistics are compared, not samples. ``make tight`` reruns the typical mismatch run and the linearity bench under reltol 1e-4 and chgtol 1e-16 and prints both sets of figures.
-     - ``make tight``, recorded in ``doc/numerical_check.rst``.
+     - ``make tight``. It has not been run yet and stands in signoff/pending.
    * - CI takes 63 minutes.
      - serious
-     - Where the time points go was measured, and the decks were changed without shortening a conversion or dropping a sample.
-     - The per-bench CPU table printed at the end of every CI run.
+     - Where the time points go was measured on the mismatch deck. Half of them follow the nonoverlap block's long-L delay inverters and strobe timers and a sixth the level shifters. No simulator option or deck change that was tried kept the figures of a recorded decision pattern within the scatter of the unchanged setup, so none was taken. The remedy lies in those two cells.
+     - The per-bench CPU table printed at the end of every CI run. The 45 minute aim is not met yet and stands in signoff/pending.
 
 Review of the two-follower reference path
 -----------------------------------------

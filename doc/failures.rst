@@ -22,6 +22,12 @@ The decks now run with ``reltol=1e-3 chgtol=1e-13``, KLU, device bypass and a 20
 The looser charge tolerance was checked against ``chgtol`` 1e-15 on the same zero-input and 0.8 V conversions at typical: the gain agreed to 0.01 %.
 Offsets of single runs moved by up to 3 mV between tolerance settings, because a different decision pattern leaves a different bucket state at the exchange, and the exchange loss turns that state into an error.
 
+**CI took over an hour, and no simulator option cut it safely.**
+With the decision input forced to one recorded pattern, every option was judged by the bucket reads of each cycle against a run under reltol 1e-4 and chgtol 1e-16.
+ngspice lowers trtol to 1 in a deck with XSPICE devices, and restoring 2, 3 or 7 cut 15 to 40 % of the CPU, but at fast the offset of the recorded pattern moved by -3.6 to -5.6 mV, where repeats of the unchanged setup moved it by -0.1 to +1.4 mV.
+The trapezoidal method cut 24 % and moved the gain by 0.9 %. A digital clock, slower bridge edges, a longer step limit and other Newton limits gave under 5 % or nothing.
+Half of the accepted time points follow the nonoverlap block's long-L delay inverters and its strobe timers, and a sixth the level shifters, so the CPU has to come out of those cells.
+
 **The clock buffer in front of the logic model cost 40 % of the run time.**
 Its sharp edge at the bridge forced picosecond steps on every clock edge, and the logic model reads only a digital clock.
 The conversion benches feed the bridge from the 1 ns clock source, and the kit buffer stays in the power and sleep benches, where the control is transistors.
