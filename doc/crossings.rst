@@ -37,7 +37,7 @@ The three corners of the locked limits pair slow transistors with a low supply, 
      - 85
      - high
 
-The run covered the ten block benches (input_branch, reference_path, path_swap, mirror, bucket, bias, comparator, nonoverlap, level_up, level_down) at these four crossings and at the three corners, on 2026-12-21, with the cells of the commit that adds this note. The x charge and gain-match benches are column-level benches and were run at the three corners only. Every run finished without a simulator error.
+The run covered the ten block benches (input_branch, reference_path, path_swap, mirror, bucket, bias, comparator, nonoverlap, level_up, level_down) at these four crossings and at the three corners, on 2026-12-21, with the cells of commit 4e1d825. The x charge and gain-match benches are column-level benches and were run at the three corners only. Every run finished without a simulator error.
 
 What it showed
 --------------
@@ -68,4 +68,4 @@ Misses and what was done
      - The strobe timer is an RC, and low R and C shorten it while slow transistors do not lengthen the sense inverter's trip enough.
      - R1 is 300 um instead of 275 um. The strobe comes 10.1 ns after phi1 at slow_low_rc and 19.8 ns at fast_high_rc, where 22.5 ns of strobe margin remains before phi1 ends.
 
-Both fixes were rerun at all seven corners with ``make crossings BLOCK_BENCHES="bias nonoverlap"``. No other block missed a budget at a crossing, so no crossing is kept as a row.
+Both fixes were rerun at all seven corners with ``make crossings BLOCK_BENCHES="bias nonoverlap"`` on the cells of commit a8b51b4. No other block missed a budget at a crossing, so no crossing is kept as a row.
