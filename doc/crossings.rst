@@ -69,3 +69,79 @@ Misses and what was done
      - R1 is 300 um instead of 275 um. The strobe comes 10.1 ns after phi1 at slow_low_rc and 19.8 ns at fast_high_rc, where 22.5 ns of strobe margin remains before phi1 ends.
 
 Both fixes were rerun at all seven corners with ``make crossings BLOCK_BENCHES="bias nonoverlap"`` on the cells of commit a8b51b4. No other block missed a budget at a crossing, so no crossing is kept as a row.
+
+Column-level benches at the crossings
+-------------------------------------
+
+The x charge and gain-match benches were run at the crossings as well, in a run of ``make crossings`` with all twelve block benches (``BLOCK_BENCHES`` set to the whole list) on the cells of commit 487d427, before the bias and strobe changes above.
+All 84 runs finished without a simulator error, in 50 min and 5,684 s of CPU, 4,640 s of it in the seven x charge runs.
+The bias and strobe changes were not rerun on these two benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot_low
+     - slow_low_rc
+     - fast_high_rc
+   * - vb (V)
+     - 0.911
+     - 0.972
+     - 0.835
+     - 0.972
+     - 0.782
+     - 0.972
+     - 0.835
+   * - Charge into x against V(x), 0.7 to 0.8 V (fC/V)
+     - -2.15
+     - -0.31
+     - -1.37
+     - -0.66
+     - -0.33
+     - -0.56
+     - -3.31
+   * - The same, 0.8 to 0.9 V (fC/V)
+     - -0.80
+     - -1.15
+     - -1.17
+     - -1.38
+     - -2.72
+     - -1.86
+     - -1.36
+   * - The same, 0.4 to 0.5 V (fC/V)
+     - -14.6
+     - -5.8
+     - -26.3
+     - -4.7
+     - -10.4
+     - -4.2
+     - -37.1
+   * - Reference difference against the input packet slope
+     - 1.005
+     - 1.010
+     - 1.005
+     - 1.013
+     - 1.007
+     - 1.017
+     - 1.004
+
+The budget of 1e-3 of C_B is 2.1 fC/V with buckets of 42 C.
+At fast_high_rc the step below vb reads -3.3 fC/V, and at fast_hot_low the step above vb reads -2.7 fC/V, against at most -1.4 fC/V at fast.
+The mirror carries most of it (-10.3 of -11.0 fC/V in the fit over 0.4 to 0.9 V at fast_high_rc), and the slope steepens towards the bottom of the window.
+A reading scatter of 0.1 fC at each level is up to 2 fC/V on a single 0.1 V step, so these two readings flag the fast crossings for a conversion rather than prove a miss.
+The bench's own ``g_total`` still divides the fitted slope by 1.05 pF, the bucket of 21 C, and fits 0.4 to 0.9 V, where x never sits, so it overstates G. At fast_high_rc it prints -0.0105, where the steps around vb give 0.6e-3 to 1.6e-3.
+
+The gain match moves to 1.013 at slow_cold and 1.017 at slow_low_rc, against 1.005 to 1.010 at the corners.
+The reference packets hold device charge that does not scale with the MIM capacitor, so the ratio moves when the MIM corner is taken apart from the transistors.
+That is up to 1.7 % of gain that the model must carry.
+
+Other observations
+------------------
+
+- Under the column's charge tolerance (chgtol 1e-13) and a 20 ns step limit, a run of the comparator alone at slow_cold resolved a 30 mV input wrongly in 10 of 60 strobes, and made no error with a 1 ns step limit or chgtol 1e-14. The conversion benches keep chgtol 1e-13. The count and steer use the same registered decision, so such a cycle is counted as it was applied and the estimate stays consistent, but the decision pattern is not the circuit's.
+- The supplies were split by hand on the two level shifters (``--at vdd=3.63`` at slow_cold and fast_hot_low, ``--at vdd=2.97`` at fast_high_rc). Both switch without overlap, with delays of at most 1.13 ns (level_up) and 0.93 ns (level_down).
+- vb lies at 0.78 to 0.97 V, above the 0.65 V and 0.87 V of the Budgets table, which predates the lift.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 # A figure is an echoed 'name = number' line. Measure results are padded and are left out.
 FIGURE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
-ERROR = re.compile(r"^(Error|PPerror)\b", re.MULTILINE)
+ERROR = re.compile(r"^(Error|PPerror|Fatal)\b|Timestep too small", re.MULTILINE)
 
 
 class GarbledLog(ValueError):
@@ -14,7 +14,7 @@ class GarbledLog(ValueError):
 
 
 def read_run(log):
-    """(status, {name: value}) of one run log. Any ngspice error voids the run, as in signoff."""
+    """(status, {name: value}) of one run log. A log with an ngspice error is void."""
     try:
         text = Path(log).read_text(errors="replace")
     except OSError:

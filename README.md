@@ -41,6 +41,7 @@ On a machine of the project's kind (the chip image, with ngspice, Icarus, Yosys,
 
 ```
 make convert      # one 128-cycle conversion at the typical corner: prints count, estimate and error
+make crossings    # the block benches at the standard corners and at the crossings of the ranges, outside CI
 bash .ci/run      # installs what is missing, builds the logic, runs the tests and signoff
 ```
 
@@ -58,8 +59,9 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | `olesum/` | the estimate: reads the bucket nodes and decisions of a run and prints the input-referred figures |
 | `scripts/` | synthesis of the control to sky130_fd_sc_hd and its transistor-level netlist |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `benches/crossings.toml` | the sign-off configuration with the crossing corners added, run by `make crossings` and never by CI |
 | `tests/` | pytest cases of the estimate, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design failure notes |
+| `doc/` | the design review table, the design failure notes and the block runs at the crossings of the specification's ranges |
 
 ## Blocks
 
