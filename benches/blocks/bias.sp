@@ -14,7 +14,7 @@ ronb onb_src on_b 2k
 xbias vdd 0 on on_b vbp vcasc vb bias
 
 * LOADS
-* The mirror output is held at 0.8 V and both buckets stay in reset, so vb charges 2.1 pF from 0 V.
+* The mirror output is held at 0.8 V and both buckets stay in reset, so vb charges 4.2 pF from 0 V.
 xmirror vdd_mirror 0 mirror_in mirror_out vcasc vbp mirror
 vout mirror_out 0 0.8
 vreset reset 0 {vdd}

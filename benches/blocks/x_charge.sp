@@ -94,7 +94,7 @@ let q_total = q_mirror + q_branch + q_reference + q_comparator + q_bucket
 
 * SLOPES
 * Least-squares slope over 0.4 to 0.9 V, and the local slope between each pair of levels, in fC per volt
-* per cycle. g_total is the total slope over the 1.05 pF bucket.
+* per cycle. g_total is the total slope over the 2.1 pF bucket. x rests near vb, so the local slopes there are the ones that matter.
 let dx = levels - mean(levels)
 let sxx = mean(dx * dx)
 let s_mirror = mean(dx * q_mirror) / sxx
@@ -104,7 +104,7 @@ let s_comparator = mean(dx * q_comparator) / sxx
 let s_bucket = mean(dx * q_bucket) / sxx
 let s_r = mean(dx * q_r) / sxx
 let s_total = mean(dx * q_total) / sxx
-let g_total = s_total / 1050
+let g_total = s_total / 2100
 
 echo "slope_mirror_fc_per_v = $&s_mirror"
 echo "slope_branch_fc_per_v = $&s_branch"
