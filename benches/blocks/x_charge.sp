@@ -94,7 +94,8 @@ let q_total = q_mirror + q_branch + q_reference + q_comparator + q_bucket
 
 * SLOPES
 * Least-squares slope over 0.4 to 0.9 V, and the local slope between each pair of levels, in fC per volt
-* per cycle. g_total is the total slope over the 2.1 pF bucket. x rests near vb, so the local slopes there are the ones that matter.
+* per cycle. g_total is the total slope over the 2.1 pF bucket. x rests near vb, so the local slopes
+* next to vb are the ones that matter.
 let dx = levels - mean(levels)
 let sxx = mean(dx * dx)
 let s_mirror = mean(dx * q_mirror) / sxx
