@@ -16,24 +16,25 @@ olesum is a column-parallel incremental delta-sigma converter for a CMOS image s
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-20 at commit f3be41f, whose circuits and benches this landing keeps unchanged. That run took 63 minutes on 8 cores and 21,700 s of ngspice CPU. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
+All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit a8b51b4. That run took 65 minutes on 8 cores and 22,990 s of ngspice CPU. Its only failure was the planted fault's patch, which no longer applied to the column netlist; the patch was then rewritten, and the patched copy's sleep bench at fast reads 5.11 uA against 0.416 uA clean. The commits after a8b51b4 change that patch, the order of the benches in the configuration, documents and block-bench comments, and no circuit or conversion deck. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Convert error, 128 cycles, 0.5 V (mV) | 10 at typical, 15 at every corner | 6.69 | 7.22 | 12.57 | met |
-| Offset sigma, 32 cycles (mV) | 1.0 | 2.98 | 2.05 | 5.17 | missed, pending |
-| Gain sigma over mean, same run | 0.015 | 0.0111 | 0.0048 | 0.0128 | met |
-| INL, five levels over 1.0 V, 32 cycles (mV) | 2.0 at typical | 4.54 | | | missed, pending |
-| Wake-up, 2 us after release (mV) | 1.0 | 0.62 | 0.73 | 0.53 | met |
-| Wake-up, 1 us after release, stretch (mV) | 1.0 | 0.47 | 0.14 | 3.70 | stretch, missed at fast |
-| Active power, both supplies (uW) | 100 at typical | 35.5 | | | met |
+| Convert error, 128 cycles, 0.5 V (mV) | 10 at typical, 15 at every corner | 0.33 | 2.52 | 0.46 | met |
+| Offset sigma, 32 cycles (mV) | 1.0 | 0.59 | 0.42 | 0.77 | met |
+| Offset sigma, stretch (mV) | 0.5 | 0.59 | 0.42 | 0.77 | stretch, met at slow |
+| Gain sigma over mean, same run | 0.015 | 0.0036 | 0.0020 | 0.0029 | met |
+| INL, five levels over 1.0 V, 32 cycles (mV) | 2.0 at typical | 1.23 | | | met |
+| Wake-up, 2 us after release (mV) | 1.0 | 0.03 | 0.42 | 0.15 | met |
+| Wake-up, 1 us after release, stretch (mV) | 1.0 | 0.002 | 0.55 | 0.18 | stretch, met |
+| Active power, both supplies (uW) | 100 at typical | 44.0 | | | met |
 | Power-down current, both supplies (uA) | 2 at fast and 85 C | | | 0.416 | met |
 | DNL and missing codes at N = 1024, model gain | | | | | model not built, pending |
 | Control bench, reset test, flow | | | | | not built, pending |
 
-The wake-up conversions start from buckets discharged to ground, as after a long standby. The active power splits into 24.2 uW on the 3.3 V supply and 11.3 uW on the 1.8 V logic supply. In sleep, 0.015 uA is drawn by the analog column and 0.40 uA by the logic.
+The wake-up conversions start from buckets discharged to ground, as after a long standby. The active power splits into 32.3 uW on the 3.3 V supply and 11.8 uW on the 1.8 V logic supply (power bench at typical, run by `signoff sim` on the same circuits). In sleep, 0.015 uA is drawn by the analog column and 0.40 uA by the logic.
 
-Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. A row that is not met stands in `signoff/pending` with its value and reason.
+Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason, among them the exchange loss (1.7 to 2.4 % against a 1 % budget), the numerical check under tight tolerances (written as `make tight`, not run yet) and the CI time.
 
 ## Use
 
@@ -41,6 +42,7 @@ On a machine of the project's kind (the chip image, with ngspice, Icarus, Yosys,
 
 ```
 make convert      # one 128-cycle conversion at the typical corner: prints count, estimate and error
+make -j4 tight    # typical mismatch and linearity under the column's and under tight tolerances, outside CI
 make crossings    # the block benches at the standard corners and at the crossings of the ranges, outside CI
 bash .ci/run      # installs what is missing, builds the logic, runs the tests and signoff
 ```
