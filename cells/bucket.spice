@@ -91,14 +91,14 @@ XCB42 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * EXCHANGE SWITCHES
 * Each set is gated by the signal that falls first out of level_up, so it opens before the other set closes.
 XSAX x exchange_b top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ Ron about 2 kOhm at slow, 2.1 pF settles in 35 ns, inside phi1
-XSBR r exchange_b top_b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ same as XSAX
-XSBX x exchange top_b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ same as XSAX
-XSAR r exchange top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ same as XSAX
+XSBR r exchange_b top_b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XSBX x exchange top_b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XSAR r exchange top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * RESET SWITCHES
 * reset_b is left unconnected. NMOS switches pass vb at every corner, and a PMOS would need an n-well tie that the cell does not have.
 XRA top_a reset vb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ vb drive sets the reset time, not this switch
-XRB top_b reset vb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ same as XRA
+XRB top_b reset vb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * WIRING
 * The MIM bottom plates sit on vss, so no bottom-plate parasitic is added.
