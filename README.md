@@ -72,9 +72,9 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | input_branch | 50 fF MIM, precharge PMOS, transfer gate, PMOS follower 4/2 with its body on its source |
 | reference_path | two copies of the input branch, one on mirror_in and one on x, each with VREF1 and VREF2 sampling switches on its follower gate |
 | path_swap | four transmission gates that exchange V_RESET and V_IMAGE between the follower gates |
-| mirror | wide-swing cascoded NMOS mirror (12/2 pair, 10/1 cascodes in two fingers) with long PMOS standing sources into both sides |
+| mirror | wide-swing cascoded NMOS mirror (18/2 pair and 10/1 cascodes, each in two fingers) with long PMOS standing sources into both sides |
 | bucket | two buckets of 42 separate 50 fF units, NMOS exchange and reset switches |
-| bias | long PMOS stacks with their gates on a rail, NMOS diodes for vcasc and vb, a five-unit follower for vb |
+| bias | long PMOS stacks with their gates on a rail, NMOS diodes for vcasc and vb, a six-unit follower for vb |
 | comparator | PMOS-input StrongARM with a NOR latch |
 | nonoverlap | four-phase NOR ring at 3.3 V fed back from its final drivers, strobe timer |
 | level_up | cross-coupled PMOS with thick NMOS pull-downs and a thin input inverter |
