@@ -76,7 +76,7 @@ The PMOS stays at 2 um, where its turn-off charge balances the NMOS.
 Mirror, bucket and bias
 -----------------------
 
-**Charge into x fell with V(x) at 7.5 fC/V.**
+**Charge into x fell with V(x) at 7.9 fC/V.**
 The first cut's offset spread followed the level of x in each half.
 The x charge bench showed two causes.
 The reference follower's drain node was steered between mirror_in and x every cycle and carried C_d (V(x) - V(mirror_in)) into the mirror input, which removed it from x a second time (about -5 fC/V with C_d near 5 fF).
