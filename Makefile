@@ -50,21 +50,16 @@ TIGHT_VALUES := $(foreach run,$(TIGHT_RUNS),build/tight/$(run)/spec/values.csv)
 tight: $(TIGHT_VALUES)
 	$(PYTHON) -m olesum.compare $^
 
-build/tight/mismatch_column/spec/values.csv: logic
-	rm -rf build/tight/mismatch_column
-	$(SIGNOFF) sim $(CONFIG) mismatch --corner typical --samples 16 -j 3 --out build/tight/mismatch_column
+TIGHT_BENCH_mismatch := mismatch --corner typical --samples 16 -j 4
+TIGHT_BENCH_linearity := linearity --corner typical -j 1
 
-build/tight/mismatch_tight/spec/values.csv: logic
-	rm -rf build/tight/mismatch_tight
-	$(SIGNOFF) sim $(CONFIG) mismatch --corner typical --samples 16 -j 4 $(TIGHT) --out build/tight/mismatch_tight
+build/tight/%_column/spec/values.csv: logic
+	rm -rf build/tight/$*_column
+	$(SIGNOFF) sim $(CONFIG) $(TIGHT_BENCH_$*) --out build/tight/$*_column
 
-build/tight/linearity_column/spec/values.csv: logic
-	rm -rf build/tight/linearity_column
-	$(SIGNOFF) sim $(CONFIG) linearity --corner typical -j 1 --out build/tight/linearity_column
-
-build/tight/linearity_tight/spec/values.csv: logic
-	rm -rf build/tight/linearity_tight
-	$(SIGNOFF) sim $(CONFIG) linearity --corner typical -j 1 $(TIGHT) --out build/tight/linearity_tight
+build/tight/%_tight/spec/values.csv: logic
+	rm -rf build/tight/$*_tight
+	$(SIGNOFF) sim $(CONFIG) $(TIGHT_BENCH_$*) $(TIGHT) --out build/tight/$*_tight
 
 # CROSSINGS
 # Every block bench at the standard corners and at the crossings of the specification's ranges, outside CI.
