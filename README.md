@@ -16,7 +16,7 @@ olesum is a column-parallel incremental delta-sigma converter for a CMOS image s
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit a8b51b4. That run took 65 minutes on 8 cores and 22,990 s of ngspice CPU. Its only failure was the planted fault's patch, which no longer applied to the column netlist; the patch was then rewritten, and the patched copy's sleep bench at fast reads 5.11 uA against 0.416 uA clean. The commits after a8b51b4 change that patch, the order of the benches in the configuration, documents, and comments in two cells and in block benches, and no device or conversion deck. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
+All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit a8b51b4. That run took 65 minutes on 8 cores and 22,990 s of ngspice CPU. Its only failure was the planted fault's patch, which no longer applied to the column netlist; the patch was then rewritten, and the patched copy's sleep bench at fast reads 5.11 uA against 0.416 uA clean. The commits after a8b51b4 change that patch, documents, the Makefile target of the numerical check, and comments in two cells and in block benches, and no device, conversion deck or sign-off configuration. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
