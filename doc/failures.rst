@@ -28,6 +28,14 @@ ngspice lowers trtol to 1 in a deck with XSPICE devices, and restoring 2, 3 or 7
 The trapezoidal method cut 24 % and moved the gain by 0.9 %. A digital clock, slower bridge edges, a longer step limit and other Newton limits gave under 5 % or nothing.
 Half of the accepted time points follow the nonoverlap block's long-L delay inverters and its strobe timers, and a sixth the level shifters, so the CPU has to come out of those cells.
 
+**The phase gap costs a quarter of the column's time points.**
+In the mismatch deck at typical, cut at 8 us, a clock period of 100 ns takes about 100 accepted time points: 35 in the first 5 ns after the rising clock edge, 24 in the next 5 ns, 13 from 10 to 25 ns (the strobe timers, in phi1 only), 19 in the 5 ns after the falling edge and 10 in the rest.
+Every group of edges costs 20 to 35 points, because the step falls to picoseconds on an edge and may grow by at most a factor of two per point afterwards.
+The 5 to 10 ns group is the next phase rising after the non-overlap gap.
+With the delay inverters of the phase stages at L = 0.5 instead of 8, the whole mismatch deck took 118,318 transient iterations instead of 156,687 (24 % fewer) and 22,233 accepted points instead of 28,021, because the next phase then rose inside the group of the falling one. That gap is about 1 ns, against 3 ns at fast, so it cannot be used.
+Two minimum inverters after ready, which make its edge sharp at the same delay, cost 5 % more iterations, and a short-channel sense PMOS in the strobe timer changed nothing.
+The cost is the gap itself, which the transmission gates need, so the phase stages were left as they were and the CI time stays over its aim.
+
 **The clock buffer in front of the logic model cost 40 % of the run time.**
 Its sharp edge at the bridge forced picosecond steps on every clock edge, and the logic model reads only a digital clock.
 The conversion benches feed the bridge from the 1 ns clock source, and the kit buffer stays in the power and sleep benches, where the control is transistors.
@@ -95,6 +103,14 @@ Doubling the buckets was expected to halve the first cut's loss, but the bucket 
 Two exchanges in a row separate the loss from the offset of the switch charge, and the loss matches the parasitics that stay behind on x and r, about 48 fF against 2.1 pF.
 The exchange switches are now W = 2 and the mirror cascodes have two fingers, which brought the loss to 2.0 %.
 It is still twice the 1 % budget, and the charge sharing itself sets it.
+
+**Buckets of 4.2 pF still lost 1.2 % at the exchange at fast.**
+A plain exchange loses (C_x + C_r) / C_B of the loop state, where C_x and C_r are the capacitances that stay on x and r.
+The 0.1 V steps of x in the x charge bench at typical put about 11 fF on the mirror output, 4.2 fF on the right branch, 3.6 fF on the reference path and 1.3 fF on the comparator, so the bucket bench's 20 fF on x and 10 fF on r are close to the column's own loads.
+Buckets of 84 units (4.2 pF) with the top-plate wire doubled to 50 fF read an exchange gain of 0.990, 0.988 and 0.991 at typical, fast and slow (loss 1.0, 1.2 and 0.9 %), reset to vb in 926 ns at slow against the 1 us budget, and would double the bucket area and halve D_v.
+They were not taken.
+By charge conservation the loss falls well below 1 % only if the plan changes, for example with a floating capacitor between x and r that is exchanged with the buckets (each unit of it counts twice against the loads), or with x and r shorted between the break and the make of the exchange (which halves the loss).
+Neither was simulated.
 
 **Bigger mirror pair settled too slowly.**
 A W = 24, L = 4 pair with L = 2 cascodes cut the mirror's own slope by only 0.05 to 0.2 fC/V and left 4 to 5 % of a packet unmirrored after 100 ns.
