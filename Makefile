@@ -42,24 +42,26 @@ convert: logic
 
 # NUMERICAL CHECK
 # The typical mismatch run and the linearity bench under the column's tolerances and under tight ones.
-# Run as make -j4 tight; it takes most of an hour on 8 cores and runs outside CI.
+# Run as make -j3 tight, outside CI. The single tight linearity run sets its length, about 2.5 hours on 8 cores.
+TIGHT_CONFIG := benches/tight.toml
 TIGHT := -D reltol=1e-4 -D chgtol=1e-16
-TIGHT_RUNS := mismatch_column mismatch_tight linearity_column linearity_tight
-TIGHT_VALUES := $(foreach run,$(TIGHT_RUNS),build/tight/$(run)/spec/values.csv)
+TIGHT_PAIRS := mismatch_column mismatch_tight linearity_column linearity_tight
+TIGHT_VALUES = $(foreach run,$(1),build/tight/$(run)/spec/values.csv)
 
-tight: $(TIGHT_VALUES)
-	$(PYTHON) -m olesum.compare $^
+# The longest run is listed first, so that make starts it first.
+tight: $(call TIGHT_VALUES,linearity_tight mismatch_tight linearity_column mismatch_column)
+	$(PYTHON) -m olesum.compare $(call TIGHT_VALUES,$(TIGHT_PAIRS))
 
-TIGHT_BENCH_mismatch := mismatch --corner typical --samples 16 -j 4
+TIGHT_BENCH_mismatch := mismatch --corner typical --samples 16 -j 6
 TIGHT_BENCH_linearity := linearity --corner typical -j 1
 
 build/tight/%_column/spec/values.csv: logic
 	rm -rf build/tight/$*_column
-	$(SIGNOFF) sim $(CONFIG) $(TIGHT_BENCH_$*) --out build/tight/$*_column
+	$(SIGNOFF) sim $(TIGHT_CONFIG) $(TIGHT_BENCH_$*) --out build/tight/$*_column
 
 build/tight/%_tight/spec/values.csv: logic
 	rm -rf build/tight/$*_tight
-	$(SIGNOFF) sim $(CONFIG) $(TIGHT_BENCH_$*) $(TIGHT) --out build/tight/$*_tight
+	$(SIGNOFF) sim $(TIGHT_CONFIG) $(TIGHT_BENCH_$*) $(TIGHT) --out build/tight/$*_tight
 
 # CROSSINGS
 # Every block bench at the standard corners and at the crossings of the specification's ranges, outside CI.
