@@ -100,8 +100,8 @@ The first cut was read block by block and its runs were repeated from a fresh cl
      - ``make tight``. It has not been run yet and stands in signoff/pending.
    * - CI takes 63 minutes.
      - serious
-     - Where the time points go was measured on the mismatch deck. Half of them follow the nonoverlap block's long-L delay inverters and strobe timers and a sixth the level shifters. No simulator option or deck change that was tried kept the figures of a recorded decision pattern within the scatter of the unchanged setup, so none was taken. The remedy lies in those two cells.
-     - The per-bench CPU table printed at the end of every CI run. The 45 minute aim is not met yet and stands in signoff/pending.
+     - Where the time points go was measured on the mismatch deck. No simulator option or deck change that was tried kept the figures of a recorded decision pattern within the scatter of the unchanged setup, so none was taken. A clock period takes about 100 points, almost all in groups of edges of 20 to 35 points each, and the group of the next phase rising after the non-overlap gap is about a quarter of them. Merging it with the falling phase's group (delay inverters at L = 0.5) cut 24 % of the iterations but left a 1 ns gap against the 3 ns budget, so the phase stages stay as they are.
+     - The per-bench CPU table printed at the end of every CI run. The 45 minute aim is not met and stands in signoff/pending with its three attempts in the design failure notes.
 
 Review of the two-follower reference path
 -----------------------------------------

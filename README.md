@@ -42,7 +42,7 @@ On a machine of the project's kind (the chip image, with ngspice, Icarus, Yosys,
 
 ```
 make convert      # one 128-cycle conversion at the typical corner: prints count, estimate and error
-make -j4 tight    # typical mismatch and linearity under the column's and under tight tolerances, outside CI
+make -j3 tight    # typical mismatch and linearity under the column's and under tight tolerances, outside CI (about 2.5 h)
 make crossings    # the block benches at the standard corners and at the crossings of the ranges, outside CI
 bash .ci/run      # installs what is missing, builds the logic, runs the tests and signoff
 ```
