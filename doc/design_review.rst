@@ -97,7 +97,7 @@ The first cut was read block by block and its runs were repeated from a fresh cl
    * - A single sample's offset is not reproducible across simulator tolerances, because the decision pattern is chaotic and G turns a different pattern into a different offset.
      - serious
      - Statistics are compared, not samples. ``make tight`` reruns the typical mismatch run and the linearity bench under reltol 1e-4 and chgtol 1e-16 and prints both sets of figures.
-     - ``make tight``. It has not been run yet and stands in signoff/pending.
+     - ``make tight``, run once on the column of this review's fixes. Offset sigma reads 0.59 mV under the column's tolerances and 0.29 mV under tight ones, more than the 0.2 mV allowed apart, so the numerical check stands in signoff/pending (see the numerical check note).
    * - CI takes 63 minutes.
      - serious
      - Where the time points go was measured on the mismatch deck. No simulator option or deck change that was tried kept the figures of a recorded decision pattern within the scatter of the unchanged setup, so none was taken. A clock period takes about 100 points, almost all in groups of edges of 20 to 35 points each, and the group of the next phase rising after the non-overlap gap is about a quarter of them. Merging it with the falling phase's group (delay inverters at L = 0.5) cut 24 % of the iterations but left a 1 ns gap against the 3 ns budget, so the phase stages stay as they are.

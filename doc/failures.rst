@@ -36,6 +36,14 @@ With the delay inverters of the phase stages at L = 0.5 instead of 8, the whole 
 Two minimum inverters after ready, which make its edge sharp at the same delay, cost 5 % more iterations, and a short-channel sense PMOS in the strobe timer changed nothing.
 The cost is the gap itself, which the transmission gates need, so the phase stages were left as they were and the CI time stays over its aim.
 
+**The column's tolerances scatter each sample's offset by about 0.55 mV.**
+The numerical check reran the typical mismatch run under reltol 1e-4 and chgtol 1e-16.
+Offset sigma fell from 0.59 to 0.29 mV and the mean offset moved from -0.52 to -1.04 mV, while the gain of each sample moved by less than 0.002 and gain sigma over mean went from 0.0036 to 0.0028.
+The difference of each sample's offset between the two runs has a mean of -0.52 mV and a spread of 0.55 mV, so the column's tolerances add about as much scatter as the mismatch itself.
+In ngspice the charge tolerance of a capacitor is reltol times the larger of its charge and chgtol, and each 50 fF bucket unit holds about 45 fC, under the 100 fC of chgtol, so a bucket of 42 units may carry a few femtocoulombs of truncation error per step (1 fC is 0.5 mV on 2.1 pF).
+That is a reading of the simulator's rule and was not tested apart from the whole check.
+The row figure is pessimistic (0.59 mV against 0.29 mV) but the two runs differ by more than the 0.2 mV allowed, so the numerical check stands in signoff/pending until the tolerance that carries the scatter is found.
+
 **The clock buffer in front of the logic model cost 40 % of the run time.**
 Its sharp edge at the bridge forced picosecond steps on every clock edge, and the logic model reads only a digital clock.
 The conversion benches feed the bridge from the 1 ns clock source, and the kit buffer stays in the power and sleep benches, where the control is transistors.
