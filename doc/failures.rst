@@ -41,8 +41,8 @@ The numerical check reran the typical mismatch run under reltol 1e-4 and chgtol 
 Offset sigma fell from 0.59 to 0.29 mV and the mean offset moved from -0.52 to -1.04 mV, while the gain of each sample moved by less than 0.002 and gain sigma over mean went from 0.0036 to 0.0028.
 The difference of each sample's offset between the two runs has a mean of -0.52 mV and a spread of 0.55 mV, so the column's tolerances add about as much scatter as the mismatch itself.
 In ngspice the charge tolerance of a capacitor is reltol times the larger of its charge and chgtol, and each 50 fF bucket unit holds about 45 fC, under the 100 fC of chgtol, so a bucket of 42 units may carry a few femtocoulombs of truncation error per step (1 fC is 0.5 mV on 2.1 pF).
-That is a reading of the simulator's rule and was not tested apart from the whole check.
-The row figure is pessimistic (0.59 mV against 0.29 mV) but the two runs differ by more than the 0.2 mV allowed, so the numerical check stands in signoff/pending until the tolerance that carries the scatter is found.
+Four samples rerun with chgtol 1e-15 alone came within 0.32 mV rms of the tight offsets, against 0.70 mV under the column's tolerances, at 3.3 times the run time.
+The row figure is pessimistic (0.59 mV against 0.29 mV), but the two runs differ by more than the 0.2 mV allowed, and the charge tolerance that would close the gap costs more CPU than the CI time allows, so the numerical check stands in signoff/pending.
 
 **The clock buffer in front of the logic model cost 40 % of the run time.**
 Its sharp edge at the bridge forced picosecond steps on every clock edge, and the logic model reads only a digital clock.

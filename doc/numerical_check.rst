@@ -62,4 +62,34 @@ What it shows
 - The gain of every sample moved by less than 0.002, so the gain rows do not depend on the tolerances.
 - The offset of each sample moved by -0.52 mV on average with a spread of 0.55 mV. Under the column's tolerances this spread adds to the mismatch, so the offset sigma of the sign-off run (0.59 mV) is pessimistic, and under tight tolerances the column reads 0.29 mV, inside even the 0.5 mV stretch row.
 - The INL agrees, by 0.17 mV, close to the bar. Single levels of the linearity bench moved by up to 1.7 mV, about the same scatter as the offsets.
-- Offset sigma fails the check, so the numerical check stands in signoff/pending. The likely carrier is the charge tolerance of the bucket units (see the design failure notes), which has not been tested on its own.
+- Offset sigma fails the check, so the numerical check stands in signoff/pending.
+
+To find the carrier we ran the first four mismatch samples at typical with chgtol 1e-15 and the column's reltol 1e-3 (``signoff sim benches/tight.toml mismatch --corner typical --samples 4 -D chgtol=1e-15``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Column tolerances (mV)
+     - chgtol 1e-15 (mV)
+     - Tight tolerances (mV)
+   * - 1
+     - -0.96
+     - -0.87
+     - -1.35
+   * - 2
+     - -1.07
+     - -0.75
+     - -0.91
+   * - 3
+     - 0.25
+     - -0.79
+     - -0.44
+   * - 4
+     - 0.02
+     - -1.29
+     - -1.12
+
+Against the tight offsets, the column's tolerances are off by 0.70 mV rms and chgtol 1e-15 by 0.32 mV rms, and the mean of the four moves to within 0.04 mV of the tight one. Gains agree with the tight ones within 0.0006.
+So the charge tolerance carries most of the error, which fits the bucket units: each 50 fF unit holds about 45 fC, under the 100 fC of chgtol, and ngspice sets a capacitor's charge tolerance to reltol times the larger of the two.
+Each of these runs took about 870 s, 3.3 times the same sample in the CI run (263 s), and the CI run cannot carry that.

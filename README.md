@@ -16,7 +16,7 @@ olesum is a column-parallel incremental delta-sigma converter for a CMOS image s
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit a8b51b4. That run took 65 minutes on 8 cores and 22,990 s of ngspice CPU. Its only failure was the planted fault's patch, which no longer applied to the column netlist; the patch was then rewritten, and the patched copy's sleep bench at fast reads 5.11 uA against 0.416 uA clean. The commits after a8b51b4 change that patch, documents, the Makefile target of the numerical check, and comments in two cells and in block benches, and no device, conversion deck or sign-off configuration. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
+All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit 2f66bb6. That run took 54 minutes on 8 cores and 18,836 s of ngspice time, and its planted fault was caught by the sleep current row. In its last 20 minutes four runs of the numerical study shared the machine, with no more runs than cores. Every figure is the same as in the earlier clean-clone run at a8b51b4, and the commits after 2f66bb6 change documents and the pending list only. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ All figures are from the schematic (no block is drawn yet), measured by `signoff
 
 The wake-up conversions start from buckets discharged to ground, as after a long standby. The active power splits into 32.3 uW on the 3.3 V supply and 11.8 uW on the 1.8 V logic supply (power bench at typical, run by `signoff sim` on the same circuits). In sleep, 0.015 uA is drawn by the analog column and 0.40 uA by the logic.
 
-Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason, among them the exchange loss (1.7 to 2.4 % against a 1 % budget), the numerical check under tight tolerances (written as `make tight`, not run yet) and the CI time.
+Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason, among them the exchange loss (1.8 to 2.3 % at the corners against a 1 % budget), the numerical check (under reltol 1e-4 and chgtol 1e-16 the typical offset sigma reads 0.29 mV, against 0.59 mV above, more than the 0.2 mV allowed apart) and the CI time (54 minutes against 45).
 
 ## Use
 
@@ -63,7 +63,7 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `benches/crossings.toml` | the sign-off configuration with the crossing corners added, run by `make crossings` and never by CI |
 | `tests/` | pytest cases of the estimate, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes and the block runs at the crossings of the specification's ranges |
+| `doc/` | the design review table, the design failure notes, the block runs at the crossings of the specification's ranges and the numerical check |
 
 ## Blocks
 
