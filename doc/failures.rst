@@ -26,7 +26,7 @@ Offsets of single runs moved by up to 3 mV between tolerance settings, because a
 With the decision input forced to one recorded pattern, every option was judged by the bucket reads of each cycle against a run under reltol 1e-4 and chgtol 1e-16.
 ngspice lowers trtol to 1 in a deck with XSPICE devices, and restoring 2, 3 or 7 cut 15 to 40 % of the CPU, but at fast the offset of the recorded pattern moved by -3.6 to -5.6 mV, where repeats of the unchanged setup moved it by -0.1 to +1.4 mV.
 The trapezoidal method cut 24 % and moved the gain by 0.9 %. A digital clock, slower bridge edges, a longer step limit and other Newton limits gave under 5 % or nothing.
-Half of the accepted time points follow the nonoverlap block's long-L delay inverters and its strobe timers, and a sixth the level shifters, so the CPU has to come out of those cells.
+Half of the accepted time points follow the nonoverlap block's long-L delay inverters and its strobe timers, and a sixth the level shifters. The next note shows that it is the phase gap, not the slow edges, that costs them.
 
 **The phase gap costs a quarter of the column's time points.**
 In the mismatch deck at typical, cut at 8 us, a clock period of 100 ns takes about 100 accepted time points: 35 in the first 5 ns after the rising clock edge, 24 in the next 5 ns, 13 from 10 to 25 ns (the strobe timers, in phi1 only), 19 in the 5 ns after the falling edge and 10 in the rest.
@@ -114,7 +114,7 @@ It is still twice the 1 % budget, and the charge sharing itself sets it.
 
 **Buckets of 4.2 pF still lost 1.2 % at the exchange at fast.**
 A plain exchange loses (C_x + C_r) / C_B of the loop state, where C_x and C_r are the capacitances that stay on x and r.
-The 0.1 V steps of x in the x charge bench at typical put about 11 fF on the mirror output, 4.2 fF on the right branch, 3.6 fF on the reference path and 1.3 fF on the comparator, so the bucket bench's 20 fF on x and 10 fF on r are close to the column's own loads.
+The 0.1 V steps of x in the x charge bench at typical put about 11 fF on the mirror output, 4.2 fF on the right branch, 3.6 fF on the reference path and 1.3 fF on the comparator, With the column's 6 fF of wire on x and 4 fF on r that is about 26 fF on x and 5 fF on r, so the bucket bench's 20 fF and 10 fF hold about the same total.
 Buckets of 84 units (4.2 pF) with the top-plate wire doubled to 50 fF read an exchange gain of 0.990, 0.988 and 0.991 at typical, fast and slow (loss 1.0, 1.2 and 0.9 %), reset to vb in 926 ns at slow against the 1 us budget, and would double the bucket area and halve D_v.
 They were not taken.
 By charge conservation the loss falls well below 1 % only if the plan changes, for example with a floating capacitor between x and r that is exchanged with the buckets (each unit of it counts twice against the loads), or with x and r shorted between the break and the make of the exchange (which halves the loss).

@@ -9,9 +9,9 @@ Offset sigma and INL must agree within 0.2 mV, and gain sigma over mean within 0
 Run
 ---
 
-We ran it once, on 2026-12-21, in a separate clone, on the cells and decks of the clean-clone CI run that closes this work (no cell or deck changed in between).
+We ran it once, on 2026-12-21, in a separate clone, on the cells and decks of the clean-clone CI run at commit 2f66bb6 (no cell or deck changed in between).
 The two column-tolerance runs come from the first invocation.
-Its tight runs stopped at the benches' own time-outs of 30 and 40 minutes, so ``benches/tight.toml`` now raises every time-out fifteenfold, and the two tight runs were started again, the mismatch run with 8 jobs instead of 6.
+Its tight runs stopped at the benches' own time-outs of 30 and 40 minutes, so ``benches/tight.toml`` now raises every time-out fifteenfold, and the two tight runs were started again, the mismatch run with 8 jobs where the recipe has 6.
 
 .. list-table::
    :header-rows: 1
