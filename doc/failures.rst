@@ -40,9 +40,17 @@ The cost is the gap itself, which the transmission gates need, so the phase stag
 The numerical check reran the typical mismatch run under reltol 1e-4 and chgtol 1e-16.
 Offset sigma fell from 0.59 to 0.29 mV and the mean offset moved from -0.52 to -1.04 mV, while the gain of each sample moved by less than 0.002 and gain sigma over mean went from 0.0036 to 0.0028.
 The difference of each sample's offset between the two runs has a mean of -0.52 mV and a spread of 0.55 mV, so the column's tolerances add about as much scatter as the mismatch itself.
-In ngspice the charge tolerance of a capacitor is reltol times the larger of its charge and chgtol, and each 50 fF bucket unit holds about 45 fC, under the 100 fC of chgtol, so a bucket of 42 units may carry a few femtocoulombs of truncation error per step (1 fC is 0.5 mV on 2.1 pF).
-Four samples rerun with chgtol 1e-15 alone came within 0.32 mV rms of the tight offsets, against 0.70 mV under the column's tolerances, at 3.3 times the run time.
-The row figure is pessimistic (0.59 mV against 0.29 mV), but the two runs differ by more than the 0.2 mV allowed, and the charge tolerance that would close the gap costs more CPU than the CI time allows, so the numerical check stands in signoff/pending.
+Runs under other option sets showed that the local truncation error of the time steps carries it, in the transistor charges under 100 fC, and not the Newton tolerance or the bucket units.
+The zero-input offset is the half-to-half difference of a mean step of up to 10 mV a cycle, and 1 mV of offset is 0.1 fC a cycle, so it needs the steps' charge error far below the 0.1 fC that chgtol 1e-13 allows an element.
+Three attempts to meet the check within the CI time: chgtol 1e-14 and 1e-15 (0.52 and 0.32 mV rms from the tight offsets, at 2.0 and 3.25 times the iterations); trtol 0.3 (offset sigma 0.53 mV, 0.24 mV from the tight run, at 1.5 times); trtol 0.1 (offset sigma 0.33 mV and gain sigma agree, at 2.07 times, but the INL then reads 1.68 mV against 1.05 mV, because each of its five levels is a single conversion that moves by up to 0.7 mV between accurate option sets).
+The column keeps its tolerances, whose offset sigma is pessimistic, and the numerical check stands in signoff/pending.
+
+**The reference follower's source node remembers the last decision.**
+Each bucket step of the mismatch runs carries about 1 % of the previous cycle's reference step. A fit of each half's steps to m + D_v (2 d_k - 1) + L (2 d_(k-1) - 1) gives L = -0.21 mV at typical and -0.32 to -0.36 mV at fast, and the gain-match block bench reads the same in the reference path alone (lag -0.79 % at typical, -1.19 % at fast).
+The lag follows the capacitance on the follower's source node. With the n-well estimate at 0.1, 7 and 14 fF the bench reads -0.79, -1.19 and -1.66 % at fast, and moving the select fall from 50 ns to 10 ns into phi3 leaves -0.75 %.
+After a VREF1 packet the gate returns to VREF2 in phi3 and the source node (about 19 fF) falls 1.2 V in subthreshold, while after a VREF2 packet it has been decaying since its transfer gate closed. The two tails leave the node some tens of mV apart at the next transfer.
+The plan books this residue as a systematic part of the gain, but a memory makes the offset depend on the decision pattern, which at zero input is chaotic. At fast the mismatch run read an offset sigma of 0.77 mV under the column's tolerances and 1.05 mV under trtol 0.1, with single samples 3.3 mV apart.
+Not fixed yet. The change proposed for the plan gives both halves a second precharge in phi3 and a VREF2 transfer in phi4 every cycle, so each source node starts the next phi2 from the same state. It stands in signoff/pending until it is reviewed, built and run.
 
 **The clock buffer in front of the logic model cost 40 % of the run time.**
 Its sharp edge at the bridge forced picosecond steps on every clock edge, and the logic model reads only a digital clock.

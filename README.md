@@ -16,7 +16,7 @@ olesum is a column-parallel incremental delta-sigma converter for a CMOS image s
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit 2f66bb6. That run took 54 minutes on 8 cores and 18,836 s of ngspice time, and its planted fault was caught by the sleep current row. In its last 20 minutes four runs of the numerical study shared the machine, with no more runs than cores. Every figure is the same as in the earlier clean-clone run at a8b51b4, and the commits after 2f66bb6 change documents and the pending list only. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
+All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit 84c53b8, with nothing else on the machine. That run took 51 minutes on 8 cores and 17,434 s of ngspice time, and its planted fault was caught by the sleep current row. Every figure is the same as in the earlier clean-clone runs at a8b51b4 and 2f66bb6, and the commits after 84c53b8 change documents and the pending list only. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -34,7 +34,9 @@ All figures are from the schematic (no block is drawn yet), measured by `signoff
 
 The wake-up conversions start from buckets discharged to ground, as after a long standby. The active power splits into 32.3 uW on the 3.3 V supply and 11.8 uW on the 1.8 V logic supply (power bench at typical, run by `signoff sim` on the same circuits). In sleep, 0.015 uA is drawn by the analog column and 0.40 uA by the logic.
 
-Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason, among them the exchange loss (1.8 to 2.3 % at the corners against a 1 % budget), the numerical check (under reltol 1e-4 and chgtol 1e-16 the typical offset sigma reads 0.29 mV, against 0.59 mV above, more than the 0.2 mV allowed apart) and the CI time (54 minutes against 45).
+Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason, among them the exchange loss (1.8 to 2.3 % at the corners against a 1 % budget), the numerical check (under reltol 1e-4 and chgtol 1e-16 the typical offset sigma reads 0.29 mV, against 0.59 mV above, more than the 0.2 mV allowed apart) and the CI time (51 minutes against 45).
+
+The offset figures are not yet robust. Each bucket step carries about 1 % of the previous cycle's reference step, left on the reference follower's source node, so a conversion's offset depends on its decision pattern, and at zero input that pattern is chaotic. The fast mismatch run under a tenth of the allowed truncation error (`signoff sim` of the mismatch bench at fast, 16 samples, on these cells with trtol=0.1 added to the configuration's options) reads an offset sigma of 1.05 mV, over the 1.0 mV limit, where the CI run reads 0.77 mV. The fix changes the plan and stands in `signoff/pending` as reference_memory.
 
 ## Use
 
