@@ -142,3 +142,48 @@ The change of the reference path to two halves on fixed drains was reviewed from
      - ``benches/blocks/bucket.sp``, the drawn core.
 
 Checked and found sound: the charge bookkeeping over one cycle and a whole conversion (both thresholds and the common terms cancel, and M = N (V_RESET - V_IMAGE)/(VREF1 - VREF2) with equal units), the gain spread per unit of capacitor mismatch (down from 1.22 to 1.0 of a unit's), the n-well charge landing in each half's own drain inside the cycle, the decision and select timing, the mirror with two packets in one phase, the reference load, power, sleep and wake-up.
+
+
+Review of the phi4 reference transfer
+-------------------------------------
+
+Each step of the column carried about 1 % of the previous cycle's reference step, left on the reference followers' source nodes (design failure notes). The change gives both reference halves a second precharge in phi3 and a transfer with the gate at VREF2 in phi4, every cycle, into their own drains, so that every source node starts the next phi2 from the same state. It was reviewed from the specification and the changed plan alone, with hand calculations and no circuit simulation. While the review was open, one block-level feasibility run was made in a throwaway copy (the gain-match bench with ideal gates for the new phases), and no cell was changed before the review was in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The X half's phi4 packet ends with its gate at VREF2 and x on its drain, with only about 0.15 V across the follower at fast and 85 C. Its end level then follows V(x) by about 1 %, and the packets into x with low headroom rise from 0.5 to 1.5 a cycle at zero input, which could use most of the G budget (2.1 fC/V on the 2.1 pF bucket).
+     - serious
+     - The x charge bench reads local slopes of -2.43 and -1.78 fC/V at typical, -2.34 and -3.06 fC/V at fast and -0.96 and -1.71 fC/V at slow (0.7 to 0.8 V and 0.8 to 0.9 V), against -1.73 and -1.20, -1.64 and -1.53, and -1.09 and -1.61 fC/V before. Near the x level this is over the budget at fast. vb was not lowered, because the mirror's own slope grows below 0.7 V. The miss stands in signoff/pending.
+     - ``benches/blocks/x_charge.sp`` at three corners, the mismatch run at fast.
+   * - The feedback step loses the old source-node term and some d-dependent charge now flows in phi4, so a gain figure or a model parameter taken from phi2 and phi3 alone, or carrying the old residue, would be off by 1 to 3 %.
+     - minor
+     - The gain-match bench integrates each cycle from the start of phi1 to the next, phi4 included. It reads a gain ratio of 1.002, 0.999 and 1.004 at typical, fast and slow. The model, when built, carries no source-node residue.
+     - ``benches/blocks/gain_match.sp``, core_gain and the model bench later.
+   * - The constant drift now holds both halves' phi4 packets, so the k error weighs 7.2 V x C instead of 4.6 V x C, and the mirror error must stay under about 1.1 %.
+     - minor
+     - The mirror bench reads k within 0.05 % of unity at the three corners and the crossings.
+     - ``benches/blocks/mirror.sp``.
+   * - Twice the charge passes the mirror each cycle, so wake-up is more sensitive to k settling.
+     - minor
+     - Judged by the wake-up rows.
+     - ``benches/wakeup.sp`` at every corner.
+   * - If the phi4 packets ran in conversion cycles only, the first cycle would start from the idle state, 2 to 3 fC away.
+     - minor
+     - The reference path makes its precharge and transfer from the four phases, so they run in every cycle that the phases run, the reset cycle included.
+     - convert and wake-up benches.
+   * - Gates after the non-overlap block can eat into the 3 ns gap, and an overlap of precharge and transfer drives VDD straight into the drain.
+     - minor
+     - The two NOR gates leave 4.4 ns between the reference precharge and transfer at fast and 5.6 ns at slow, the least of the four gaps of a cycle.
+     - ``benches/blocks/gain_match.sp`` (reference_gap_ns).
+   * - Two more packets and the new gates add about 4 to 5 uW.
+     - minor
+     - Within the margin. Judged by the power row.
+     - ``benches/power.sp``.
+
+Checked and found sound: the charge of one cycle and of a conversion (the phi4 packets are the same in both halves and cancel in n1 - n2, and the step is (1 + k) C_REF (VREF1 - VREF2)), the memory left after the phi4 transfer (about 1e-5 to 3e-5 of the reference step, because that transfer starts in strong inversion), gate VREF2 rather than VREF1 in phi4, the other paths from one decision to the next step (mirror carry-over, kickback, select edges, reference draws), the x excursion in phi4 (at most QREF2, about 62 mV), the mirror input window, mirror settling before the read, the strobe after a phi4 packet, the exchange loss, the select timing and sleep. Not checked in the review: CPU time, device parameters beyond textbook values, level-shifter delays, layout and logic.

@@ -50,7 +50,8 @@ Each bucket step of the mismatch runs carries about 1 % of the previous cycle's 
 The lag follows the capacitance on the follower's source node. With the n-well estimate at 0.1, 7 and 14 fF the bench reads -0.79, -1.19 and -1.66 % at fast, and moving the select fall from 50 ns to 10 ns into phi3 leaves -0.75 %.
 After a VREF1 packet the gate returns to VREF2 in phi3 and the source node (about 19 fF) falls 1.2 V in subthreshold, while after a VREF2 packet it has been decaying since its transfer gate closed. The two tails leave the node some tens of mV apart at the next transfer.
 The plan books this residue as a systematic part of the gain, but a memory makes the offset depend on the decision pattern, which at zero input is chaotic. At fast the mismatch run read an offset sigma of 0.77 mV under the column's tolerances and 1.05 mV under trtol 0.1, with single samples 3.3 mV apart.
-Not fixed yet. The change proposed for the plan gives both halves a second precharge in phi3 and a VREF2 transfer in phi4 every cycle, so each source node starts the next phi2 from the same state. It stands in signoff/pending until it is reviewed, built and run.
+Both halves now precharge again in phi3 and transfer again in phi4 with the gate at VREF2, every cycle, so each source node starts the next phi2 from the same state. The change was reviewed first (design review notes). The gain-match bench reads a lag of -0.03, -0.015 and -0.001 % at typical, fast and slow, and a gain ratio of 1.002, 0.999 and 1.004.
+In the fast mismatch run the fitted lag falls to -0.011 mV, the step residual without it to 0.06 mV, and offset sigma to 0.42 mV under the column's tolerances. The cost is a steeper charge into x against V(x) at fast, because the x half's phi4 packet ends with little headroom across its follower (pending).
 
 **The clock buffer in front of the logic model cost 40 % of the run time.**
 Its sharp edge at the bridge forced picosecond steps on every clock edge, and the logic model reads only a digital clock.

@@ -159,6 +159,37 @@ That is the decision pattern. Fitting each half's steps to m + D_v (2 d_k - 1) +
 So each step carries about 1 % of the previous decision's reference step, and the estimate, whose halves cancel only terms that are the same in both, takes it in differently for each decision pattern.
 At zero input the pattern is chaotic, and the column's and the tight run part after a few cycles, so the per-sample scatter between tolerance settings is mostly this memory turning small numerical differences into different patterns.
 Removing the fitted lag from every estimate brings the two fast runs from 1.45 to 0.80 mV rms apart, and their offset sigmas to 0.62 and 0.55 mV (typical, column against tight: 0.78 to 0.64 mV rms apart).
-The design failure notes trace the memory to the reference follower's source node. It is a fault of the column, not of the simulator, and it stands in signoff/pending. The numerical check is to be repeated once it is removed.
+The design failure notes trace the memory to the reference follower's source node. It was a fault of the column, not of the simulator.
+
+After the change
+----------------
+
+Both reference halves now transfer again in phi4 with their gates at VREF2, which removes the memory (design failure notes).
+We ran the fast mismatch run again on the new cells, 16 samples under the column's tolerances and the first 8 under trtol 0.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fast mismatch run
+     - Before the change
+     - After the change
+   * - Offset sigma under the column's tolerances (mV), 16 samples
+     - 0.769
+     - 0.424
+   * - Offset sigma under trtol 0.1 (mV)
+     - 1.049 (16 samples)
+     - 0.326 (first 8)
+   * - Per-sample offset difference between the two, rms (mV)
+     - 1.45 (16)
+     - 0.58 (8)
+   * - Fitted lag L, second conversion (mV)
+     - -0.32
+     - -0.011
+   * - Step residual of the fit without L (mV)
+     - 0.23 to 0.27
+     - 0.06
+
+The offset no longer hangs on the tolerances by more than its own margin, but single samples still move by up to 0.8 mV, so some pattern dependence is left (the charge into x against V(x), which the change made steeper at fast, and the exchange loss).
+``make tight`` has not been run on the new cells, so the numerical check stays open in signoff/pending.
 
 What was not run: the tight runs at slow and fast, a second tight linearity run, and the tight runs with the trtol sets.
