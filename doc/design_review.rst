@@ -187,3 +187,5 @@ Each step of the column carried about 1 % of the previous cycle's reference step
      - ``benches/power.sp``.
 
 Checked and found sound: the charge of one cycle and of a conversion (the phi4 packets are the same in both halves and cancel in n1 - n2, and the step is (1 + k) C_REF (VREF1 - VREF2)), the memory left after the phi4 transfer (about 1e-5 to 3e-5 of the reference step, because that transfer starts in strong inversion), gate VREF2 rather than VREF1 in phi4, the other paths from one decision to the next step (mirror carry-over, kickback, select edges, reference draws), the x excursion in phi4 (at most QREF2, about 62 mV), the mirror input window, mirror settling before the read, the strobe after a phi4 packet, the exchange loss, the select timing and sleep. Not checked in the review: CPU time, device parameters beyond textbook values, level-shifter delays, layout and logic.
+
+The change was built and run through CI at commit 36f3c91. The lag, the gaps and the offsets behaved as the review expected, and G at fast came out over its budget as its first row warned. The wake-up row then missed at slow (1.11 mV), which the review had ranked minor, so the change was taken out again (design failure notes).

@@ -50,8 +50,11 @@ Each bucket step of the mismatch runs carries about 1 % of the previous cycle's 
 The lag follows the capacitance on the follower's source node. With the n-well estimate at 0.1, 7 and 14 fF the bench reads -0.79, -1.19 and -1.66 % at fast, and moving the select fall from 50 ns to 10 ns into phi3 leaves -0.75 %.
 After a VREF1 packet the gate returns to VREF2 in phi3 and the source node (about 19 fF) falls 1.2 V in subthreshold, while after a VREF2 packet it has been decaying since its transfer gate closed. The two tails leave the node some tens of mV apart at the next transfer.
 The plan books this residue as a systematic part of the gain, but a memory makes the offset depend on the decision pattern, which at zero input is chaotic. At fast the mismatch run read an offset sigma of 0.77 mV under the column's tolerances and 1.05 mV under trtol 0.1, with single samples 3.3 mV apart.
-Both halves now precharge again in phi3 and transfer again in phi4 with the gate at VREF2, every cycle, so each source node starts the next phi2 from the same state. The change was reviewed first (design review notes). The gain-match bench reads a lag of -0.03, -0.015 and -0.001 % at typical, fast and slow, and a gain ratio of 1.002, 0.999 and 1.004.
-In the fast mismatch run the fitted lag falls to -0.011 mV, the step residual without it to 0.06 mV, and offset sigma to 0.42 mV under the column's tolerances. The cost is a steeper charge into x against V(x) at fast, because the x half's phi4 packet ends with little headroom across its follower (pending).
+Attempt 1, reviewed first (design review notes): both halves precharged again in phi3 and transferred again in phi4 with the gate at VREF2, every cycle, so that each source node started the next phi2 from the same state.
+The gain-match bench read a lag of -0.03, -0.015 and -0.001 % at typical, fast and slow and a gain ratio of 1.002, 0.999 and 1.004, and the fast mismatch run a fitted lag of -0.011 mV, a step residual without it of 0.06 mV, and an offset sigma of 0.42 mV (0.33 mV for the first 8 samples under trtol 0.1).
+The clean-clone CI run of that change (commit 36f3c91) read offset sigma 0.51, 0.24 and 0.42 mV at typical, slow and fast, and gain sigma over mean under 0.0021, but the wake-up row missed at slow (1.11 mV against 1.0 mV, while the 1 us stretch row read 0.17 mV there), and the convert error at fast rose from 0.46 to 1.79 mV.
+The x charge bench also read a steeper charge into x at fast (-2.3 to -3.1 fC/V near the x level against 2.1 fC/V allowed), because the x half's phi4 packet ends with about 0.15 V across its follower.
+The change was taken out again, and the memory stands in signoff/pending.
 
 **The clock buffer in front of the logic model cost 40 % of the run time.**
 Its sharp edge at the bridge forced picosecond steps on every clock edge, and the logic model reads only a digital clock.

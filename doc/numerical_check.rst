@@ -159,13 +159,13 @@ That is the decision pattern. Fitting each half's steps to m + D_v (2 d_k - 1) +
 So each step carries about 1 % of the previous decision's reference step, and the estimate, whose halves cancel only terms that are the same in both, takes it in differently for each decision pattern.
 At zero input the pattern is chaotic, and the column's and the tight run part after a few cycles, so the per-sample scatter between tolerance settings is mostly this memory turning small numerical differences into different patterns.
 Removing the fitted lag from every estimate brings the two fast runs from 1.45 to 0.80 mV rms apart, and their offset sigmas to 0.62 and 0.55 mV (typical, column against tight: 0.78 to 0.64 mV rms apart).
-The design failure notes trace the memory to the reference follower's source node. It was a fault of the column, not of the simulator.
+The design failure notes trace the memory to the reference follower's source node. It is a fault of the column, not of the simulator.
 
-After the change
-----------------
+With a second reference transfer
+--------------------------------
 
-Both reference halves now transfer again in phi4 with their gates at VREF2, which removes the memory (design failure notes).
-We ran the fast mismatch run again on the new cells, 16 samples under the column's tolerances and the first 8 under trtol 0.1.
+A second transfer of both reference halves in phi4, with their gates at VREF2, removed the memory (design failure notes). It was taken out again because the wake-up row then missed at slow, but its fast mismatch runs show what the memory did to the offset.
+We ran the fast mismatch run on those cells, 16 samples under the column's tolerances and the first 8 under trtol 0.1.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ We ran the fast mismatch run again on the new cells, 16 samples under the column
      - 0.23 to 0.27
      - 0.06
 
-The offset no longer hangs on the tolerances by more than its own margin, but single samples still move by up to 0.8 mV, so some pattern dependence is left (the charge into x against V(x), which the change made steeper at fast, and the exchange loss).
-``make tight`` has not been run on the new cells, so the numerical check stays open in signoff/pending.
+Without the memory the offset no longer hangs on the tolerances by more than its own margin, but single samples still moved by up to 0.8 mV, so some pattern dependence was left (the charge into x against V(x), which that change made steeper at fast, and the exchange loss).
+The numerical check stays open in signoff/pending until the memory is removed for good and ``make tight`` is run again.
 
 What was not run: the tight runs at slow and fast, a second tight linearity run, and the tight runs with the trtol sets.

@@ -16,7 +16,7 @@ olesum is a column-parallel incremental delta-sigma converter for a CMOS image s
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit 84c53b8, with nothing else on the machine. That run took 51 minutes on 8 cores and 17,434 s of ngspice time, and its planted fault was caught by the sleep current row. Every figure is the same as in the earlier clean-clone runs at a8b51b4 and 2f66bb6, and the commits after 84c53b8 change documents and the pending list only. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
+All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit 84c53b8, with nothing else on the machine. That run took 51 minutes on 8 cores and 17,434 s of ngspice time, and its planted fault was caught by the sleep current row. Every figure is the same as in the earlier clean-clone runs at a8b51b4 and 2f66bb6, and the cells and benches of the current commit are those of 84c53b8 (a change to the reference path made in between was taken out again). Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The wake-up conversions start from buckets discharged to ground, as after a long
 
 Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason, among them the exchange loss (1.8 to 2.3 % at the corners against a 1 % budget), the numerical check (under reltol 1e-4 and chgtol 1e-16 the typical offset sigma reads 0.29 mV, against 0.59 mV above, more than the 0.2 mV allowed apart) and the CI time (51 minutes against 45).
 
-Each bucket step used to carry about 1 % of the previous cycle's reference step, left on the reference followers' source nodes, so a conversion's offset depended on its decision pattern, which at zero input is chaotic. Both reference halves now transfer again in phi4 with their gates at VREF2, which removes that memory. On the cells before this change the fast mismatch run read an offset sigma of 0.77 mV under the column's tolerances and 1.05 mV under a tenth of the allowed truncation error (trtol 0.1). On the new cells it reads 0.42 mV and, for the first 8 samples, 0.33 mV (`signoff sim` of the mismatch bench at fast on the cells that brought the phi4 transfer, the second with trtol=0.1 added to the configuration's options).
+The offset figures are not yet robust. Each bucket step carries about 1 % of the previous cycle's reference step, left on the reference followers' source nodes, so a conversion's offset depends on its decision pattern, which at zero input is chaotic. The fast mismatch run under a tenth of the allowed truncation error (`signoff sim` of the mismatch bench at fast, 16 samples, on these cells with trtol=0.1 added to the configuration's options) reads an offset sigma of 1.05 mV, over the 1.0 mV limit, where the CI run reads 0.77 mV. A second reference transfer in phi4 removed the memory and brought that figure to 0.42 mV in CI, but the wake-up row then missed at slow (1.11 mV), so it was taken out again (design failure notes). The memory stands in `signoff/pending` as reference_memory.
 
 ## Use
 
@@ -72,7 +72,7 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | Block | Content |
 |---|---|
 | input_branch | 50 fF MIM, precharge PMOS, transfer gate, PMOS follower 4/2 with its body on its source |
-| reference_path | two copies of the input branch, one on mirror_in and one on x, each with VREF1 and VREF2 sampling switches on its follower gate, and two NOR gates that make its precharge (phi1 or phi3) and transfer (phi2 or phi4) |
+| reference_path | two copies of the input branch, one on mirror_in and one on x, each with VREF1 and VREF2 sampling switches on its follower gate |
 | path_swap | four transmission gates that exchange V_RESET and V_IMAGE between the follower gates |
 | mirror | wide-swing cascoded NMOS mirror (18/2 pair and 10/1 cascodes, each in two fingers) with long PMOS standing sources into both sides |
 | bucket | two buckets of 42 separate 50 fF units, NMOS exchange and reset switches |
@@ -82,7 +82,7 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | level_up | cross-coupled PMOS with thick NMOS pull-downs and a thin input inverter |
 | level_down | thick inverter on vdd_logic followed by a thin inverter |
 
-The signal and decision packets move in phi2. The input branches and both reference halves precharge in phi1 and transfer in phi2. Both reference halves precharge again in phi3 and transfer again in phi4 with their gates at VREF2, which brings every reference follower's source node to the same state before the next phi2, whatever the decision was. The mirror and the buckets then settle before the read at the end of phi4. The reference selects (steer for the mirror half, steer_x for the x half) are control outputs that rise on the falling clock edge in phi1 and fall on the falling clock edge in phi3, so each follower gate is at its reference 50 ns before its transfer gate opens. At all other times both gates rest at VREF2.
+Every packet moves in phi2. The input branches and both reference halves precharge in phi1 and transfer in phi2, and phi3 and phi4 leave the mirror and the buckets to settle before the strobe. The reference selects (steer for the mirror half, steer_x for the x half) are control outputs that rise on the falling clock edge in phi1 and fall on the falling clock edge in phi3, so each follower gate is at its reference 50 ns before its transfer gate opens. At all other times both gates rest at VREF2.
 
 The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies to it. Every bias comes from long PMOS stacks with their gates on a rail, driven into diode-connected NMOS devices (bias) or into the mirror, and the only feedback loop is the modulator itself, closed through the clocked comparator and the control. The comparator is a latch that is reset every cycle, and the vb follower is an open-loop source follower.
 
