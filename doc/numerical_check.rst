@@ -157,7 +157,7 @@ Single samples moved by up to 3.3 mV between the two runs, far more than at typi
 
 That is the decision pattern. Fitting each half's steps to m + D_v (2 d_k - 1) + L (2 d_(k-1) - 1) gives a lag term L of -0.21 mV at typical and -0.32 to -0.36 mV at fast (0.7 % and 1.0 to 1.1 % of D_v), and with it the fit residual falls from 0.14 to 0.27 mV to 0.01 to 0.05 mV.
 So each step carries about 1 % of the previous decision's reference step, and the estimate, whose halves cancel only terms that are the same in both, takes it in differently for each decision pattern.
-At zero input the pattern is chaotic, and the column's and the tight run part after a few cycles, so the per-sample scatter between tolerance settings is mostly this memory turning small numerical differences into different patterns.
+At zero input the pattern is chaotic, and the column's and the tight run part after a few cycles, so at fast much of the per-sample scatter between tolerance settings is this memory turning small numerical differences into different patterns.
 Removing the fitted lag from every estimate brings the two fast runs from 1.45 to 0.80 mV rms apart, and their offset sigmas to 0.62 and 0.55 mV (typical, column against tight: 0.78 to 0.64 mV rms apart).
 The design failure notes trace the memory to the reference follower's source node. It is a fault of the column, not of the simulator.
 
