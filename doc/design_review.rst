@@ -147,7 +147,7 @@ Checked and found sound: the charge bookkeeping over one cycle and a whole conve
 Review of the phi4 reference transfer
 -------------------------------------
 
-Each step of the column carried about 1 % of the previous cycle's reference step, left on the reference followers' source nodes (design failure notes). The change gives both reference halves a second precharge in phi3 and a transfer with the gate at VREF2 in phi4, every cycle, into their own drains, so that every source node starts the next phi2 from the same state. It was reviewed from the specification and the changed plan alone, with hand calculations and no circuit simulation. While the review was open, one block-level feasibility run was made in a throwaway copy (the gain-match bench with ideal gates for the new phases), and no cell was changed before the review was in.
+Each step of the column carried about 1 % of the previous cycle's reference step, left on the reference followers' source nodes (design failure notes). The change gave both reference halves a second precharge in phi3 and a transfer with the gate at VREF2 in phi4, every cycle, into their own drains, so that every source node starts the next phi2 from the same state. It was reviewed from the specification and the changed plan alone, with hand calculations and no circuit simulation. While the review was open, one block-level feasibility run was made in a throwaway copy (the gain-match bench with ideal gates for the new phases), and no cell was changed before the review was in.
 
 .. list-table::
    :header-rows: 1
@@ -175,12 +175,12 @@ Each step of the column carried about 1 % of the previous cycle's reference step
      - ``benches/wakeup.sp`` at every corner.
    * - If the phi4 packets ran in conversion cycles only, the first cycle would start from the idle state, 2 to 3 fC away.
      - minor
-     - The reference path makes its precharge and transfer from the four phases, so they run in every cycle that the phases run, the reset cycle included.
+     - The reference path made its precharge and transfer from the four phases, so they ran in every cycle that the phases ran, the reset cycle included.
      - convert and wake-up benches.
    * - Gates after the non-overlap block can eat into the 3 ns gap, and an overlap of precharge and transfer drives VDD straight into the drain.
      - minor
-     - The two NOR gates leave 4.4 ns between the reference precharge and transfer at fast and 5.6 ns at slow, the least of the four gaps of a cycle.
-     - ``benches/blocks/gain_match.sp`` (reference_gap_ns).
+     - The two NOR gates left 4.4 ns between the reference precharge and transfer at fast and 5.6 ns at slow, the least of the four gaps of a cycle.
+     - ``benches/blocks/gain_match.sp`` at 36f3c91 (reference_gap_ns, taken out with the change).
    * - Two more packets and the new gates add about 4 to 5 uW.
      - minor
      - Within the margin. Judged by the power row.

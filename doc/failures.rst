@@ -43,7 +43,7 @@ The difference of each sample's offset between the two runs has a mean of -0.52 
 Runs under other option sets showed that the local truncation error of the time steps carries it, in the transistor charges under 100 fC, and not the Newton tolerance or the bucket units.
 The zero-input offset is the half-to-half difference of a mean step of up to 10 mV a cycle, and 1 mV of offset is 0.1 fC a cycle, so it needs the steps' charge error far below the 0.1 fC that chgtol 1e-13 allows an element.
 Three attempts to meet the check within the CI time: chgtol 1e-14 and 1e-15 (0.52 and 0.32 mV rms from the tight offsets, at 2.0 and 3.25 times the iterations); trtol 0.3 (offset sigma 0.53 mV, 0.24 mV from the tight run, at 1.5 times); trtol 0.1 (offset sigma 0.33 mV and gain sigma agree, at 2.07 times, but the INL then reads 1.68 mV against 1.05 mV, because each of its five levels is a single conversion that moves by up to 0.7 mV between accurate option sets).
-The column keeps its tolerances, whose offset sigma is pessimistic, and the numerical check stands in signoff/pending.
+The column keeps its tolerances, whose offset sigma is pessimistic at typical but not at fast (next note), and the numerical check stands in signoff/pending.
 
 **The reference follower's source node remembers the last decision.**
 Each bucket step of the mismatch runs carries about 1 % of the previous cycle's reference step. A fit of each half's steps to m + D_v (2 d_k - 1) + L (2 d_(k-1) - 1) gives L = -0.21 mV at typical and -0.32 to -0.36 mV at fast, and the gain-match block bench reads the same in the reference path alone (lag -0.79 % at typical, -1.19 % at fast).

@@ -34,7 +34,7 @@ All figures are from the schematic (no block is drawn yet), measured by `signoff
 
 The wake-up conversions start from buckets discharged to ground, as after a long standby. The active power splits into 32.3 uW on the 3.3 V supply and 11.8 uW on the 1.8 V logic supply (power bench at typical, run by `signoff sim` on the same circuits). In sleep, 0.015 uA is drawn by the analog column and 0.40 uA by the logic.
 
-Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason, among them the exchange loss (1.8 to 2.3 % at the corners against a 1 % budget), the numerical check (under reltol 1e-4 and chgtol 1e-16 the typical offset sigma reads 0.29 mV, against 0.59 mV above, more than the 0.2 mV allowed apart) and the CI time (51 minutes against 45).
+Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason, among them the exchange loss (1.8 to 2.3 % at the corners against a 1 % budget), the numerical check (under reltol 1e-4 and chgtol 1e-16 the typical offset sigma reads 0.29 mV, against 0.59 mV above, more than the 0.2 mV allowed apart) and the CI time (46 to 51 minutes against 45).
 
 The offset figures are not yet robust. Each bucket step carries about 1 % of the previous cycle's reference step, left on the reference followers' source nodes, so a conversion's offset depends on its decision pattern, which at zero input is chaotic. The fast mismatch run under a tenth of the allowed truncation error (`signoff sim` of the mismatch bench at fast, 16 samples, on these cells with trtol=0.1 added to the configuration's options) reads an offset sigma of 1.05 mV, over the 1.0 mV limit, where the CI run reads 0.77 mV. A second reference transfer in phi4 removed the memory and brought that figure to 0.42 mV in CI, but the wake-up row then missed at slow (1.11 mV), so it was taken out again (design failure notes). The memory stands in `signoff/pending` as reference_memory.
 
