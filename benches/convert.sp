@@ -1,8 +1,9 @@
 olesum convert: one 128-cycle conversion of a 0.5 V pixel difference
 
 .param cycles=128 vreset=1.3 vimage=0.8 vref1=1.5 vref2=0.3
-.param t_soc=3.03u t_stop=55u
+.param t_soc=3.03u t_stop=55u t_grid=3.03u
 .include benches/common/column_bench.spice
+.include benches/common/strobe_grid.spice
 
 * CONVERSION LENGTH (N = 128)
 Vn3 n3 0 0

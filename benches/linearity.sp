@@ -1,8 +1,9 @@
 olesum linearity: 32-cycle conversions, V_RESET 1.3 V, V_IMAGE 1.3 V to 0.3 V in five steps
 
 .param cycles=32 vreset=1.3 vimage_first=1.3 vimage_step=0.25 vref1=1.5 vref2=0.3
-.param t_first=2.03u t_pitch=13.9u t_stop=71.45u
+.param t_first=2.03u t_pitch=14u t_stop=71.85u t_grid=2.03u
 .include benches/common/column_bench.spice
+.include benches/common/strobe_grid.spice
 
 * CONVERSION LENGTH (N = 32)
 Vn3 n3 0 0

@@ -1,8 +1,9 @@
 olesum mismatch: 32-cycle conversions at zero input and at 1.3 V / 0.5 V
 
 .param cycles=32 vzero=0.8 vhigh=1.3 vlow=0.5 vref1=1.5 vref2=0.3
-.param t_soc1=2.03u t_levels=15.6u t_soc2=15.93u t_stop=29.4u
+.param t_soc1=2.03u t_levels=15.6u t_soc2=16.03u t_stop=29.5u t_grid=2.03u
 .include benches/common/column_bench.spice
+.include benches/common/strobe_grid.spice
 
 * CONVERSION LENGTH (N = 32)
 Vn3 n3 0 0

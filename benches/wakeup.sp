@@ -1,8 +1,9 @@
 olesum wakeup: 128-cycle conversions 2 us and 1 us after power-down release, against a settled one
 
 .param cycles=128 vreset=1.3 vimage=0.8 vref1=1.5 vref2=0.3
-.param t_wake1=0.5u t_soc1=2.47u t_soc2=54.53u t_sleep=106.5u t_wake2=109.5u t_soc3=110.47u t_stop=162.3u
+.param t_wake1=0.5u t_soc1=2.47u t_soc2=54.83u t_sleep=106.9u t_wake2=109.9u t_soc3=110.87u t_stop=162.7u t_grid=2.47u
 .include benches/common/column_bench.spice
+.include benches/common/strobe_grid.spice
 
 * CONVERSION LENGTH (N = 128)
 Vn3 n3 0 0

@@ -35,7 +35,7 @@ XBL vdd vss gate_l mirror_in phi1_b phi2 phi2_b input_branch
 XBR vdd vss gate_r x_branch phi1_b phi2 phi2_b input_branch
 
 * REFERENCE PATH
-XREF vdd vss vref1 vref2 phi1_b phi2 phi2_b steer steer_b steer_x steer_x_b mirror_in x_reference reference_path
+XREF vdd vss vref1 vref2 phi1 phi2 phi3 phi4 steer steer_b steer_x steer_x_b mirror_in x_reference reference_path
 
 * MIRROR, BUCKETS AND BIAS
 XMIR vdd vss mirror_in x_mirror vcasc vbp mirror

@@ -68,7 +68,7 @@ Cpixel_mid gate_mid 0 1p
 Cpixel_high gate_high 0 1p
 
 * BLOCKS
-XREF vdd vss vref1 vref2 phi1_b phi2 phi2_b steer steer_b steer_x steer_x_b to_mirror to_x reference_path
+XREF vdd vss vref1 vref2 phi1 phi2 phi3 phi4 steer steer_b steer_x steer_x_b to_mirror to_x reference_path
 XLOW vdd vss gate_low drain_low phi1_b phi2 phi2_b input_branch
 XMID vdd vss gate_mid drain_mid phi1_b phi2 phi2_b input_branch
 XHIGH vdd vss gate_high drain_high phi1_b phi2 phi2_b input_branch
@@ -100,7 +100,7 @@ Rx_high x_high hold 100k
 .option chgtol=1e-18
 
 .control
-save i(vmeter_mirror) i(vmeter_x) i(vmeter_low) i(vmeter_mid) i(vmeter_high) v(mirror_in) v(x)
+save i(vmeter_mirror) i(vmeter_x) i(vmeter_low) i(vmeter_mid) i(vmeter_high) v(mirror_in) v(x) v(vdd) v(xref.pre_b) v(xref.xfer)
 tran 0.1n 7.6u 0 0.5n
 
 * CHARGE PER CYCLE
@@ -122,7 +122,18 @@ meas tran q_low integ i(vmeter_low) from=1.2u to=7.6u
 meas tran q_mid integ i(vmeter_mid) from=1.2u to=7.6u
 meas tran q_high integ i(vmeter_high) from=1.2u to=7.6u
 
-* FIT
+* REFERENCE PHASE GAPS
+* pre_b minus xfer is above VDD/2 only while both the precharge switch and the transfer gate are off.
+* Gaps 13 to 16 are the four of one cycle.
+let half_vdd = mean(v(vdd)) / 2
+let phase_gap = v(xref.pre_b) - v(xref.xfer)
+meas tran gap_13 trig phase_gap val=$&half_vdd rise=13 targ phase_gap val=$&half_vdd fall=14
+meas tran gap_14 trig phase_gap val=$&half_vdd rise=14 targ phase_gap val=$&half_vdd fall=15
+meas tran gap_15 trig phase_gap val=$&half_vdd rise=15 targ phase_gap val=$&half_vdd fall=16
+meas tran gap_16 trig phase_gap val=$&half_vdd rise=16 targ phase_gap val=$&half_vdd fall=17
+compose gaps values $&gap_13 $&gap_14 $&gap_15 $&gap_16
+let reference_gap_ns = vecmin(gaps) * 1e9
+
 * Every pair of previous and present decision occurs four times, so the least-squares fit of
 * q = a + b d + c p + e d p reduces to the four cell means. The reference difference is b + c + e,
 * the slope of the mean charge against the density of ones at one half.
@@ -155,5 +166,6 @@ echo "lag_pct = $&lag_pct"
 echo "pattern_pct = $&pattern_pct"
 echo "mirror_in_v = $&mirror_in_v"
 echo "x_v = $&x_v"
+echo "reference_gap_ns = $&reference_gap_ns"
 .endc
 .end

@@ -13,11 +13,11 @@ Rref1_d0 ref1_source vref1_d0 2k
 Rref2_d0 ref2_source vref2_d0 2k
 
 * PHASES
-* Precharge in phi1 and transfer in phi2, as in the column. The select of the half that takes VREF1
-* rises 50 ns into phi1 and falls 50 ns into phi3.
-Vpre pre_b 0 pulse({vdd} 0 3n 1n 1n 94n 400n)
-Vxfer xfer 0 pulse(0 {vdd} 103n 1n 1n 94n 400n)
-Vxfer_b xfer_b 0 pulse({vdd} 0 103n 1n 1n 94n 400n)
+* The select of the half that takes VREF1 rises 50 ns into phi1 and falls 50 ns into phi3.
+Vphi1 phi1 0 pulse(0 {vdd} 3n 1n 1n 94n 400n)
+Vphi2 phi2 0 pulse(0 {vdd} 103n 1n 1n 94n 400n)
+Vphi3 phi3 0 pulse(0 {vdd} 203n 1n 1n 94n 400n)
+Vphi4 phi4 0 pulse(0 {vdd} 303n 1n 1n 94n 400n)
 Vselect select 0 pulse(0 {vdd} 50n 1n 1n 199n 400n)
 Vselect_b select_b 0 pulse({vdd} 0 50n 1n 1n 199n 400n)
 Vidle idle 0 0
@@ -39,8 +39,8 @@ Rx_d0 x_load_d0 hold 100k
 Vhold hold 0 0.8
 
 * d = 1 in every cycle of X1 (VREF1 into the mirror, VREF2 into x), d = 0 in every cycle of X0
-X1 vdd vss vref1_d1 vref2_d1 pre_b xfer xfer_b select select_b idle idle_b mirror_d1 x_d1 reference_path
-X0 vdd vss vref1_d0 vref2_d0 pre_b xfer xfer_b idle idle_b select select_b mirror_d0 x_d0 reference_path
+X1 vdd vss vref1_d1 vref2_d1 phi1 phi2 phi3 phi4 select select_b idle idle_b mirror_d1 x_d1 reference_path
+X0 vdd vss vref1_d0 vref2_d0 phi1 phi2 phi3 phi4 idle idle_b select select_b mirror_d0 x_d0 reference_path
 
 * Tight charge tolerance because the default chgtol of 10 fC is the size of the effect measured.
 .option reltol=1e-5 abstol=1e-15 chgtol=1e-18
@@ -56,9 +56,10 @@ meas tran q_mirror_d0 integ i(vmeter_m0) from=1.6u to=2.0u
 meas tran q_x_d0 integ i(vmeter_x0) from=1.6u to=2.0u
 meas tran q_x_d1_before integ i(vmeter_x1) from=1.2u to=1.6u
 
-* LATE CHARGE
-* What a destination takes in phi4, after the n-well charge of a VREF1 packet has left in phi3
-meas tran late_mirror_d1 integ i(vmeter_m1) from=1.9u to=2.0u
+* PHI4 PACKETS
+* The half that took VREF1 in phi2 against the one that took VREF2, both at VREF2 in phi4
+meas tran phi4_mirror_d1 integ i(vmeter_m1) from=1.9u to=2.0u
+meas tran phi4_x_d1 integ i(vmeter_x1) from=1.9u to=2.0u
 meas tran source_ref1 find v(x1.xhm.source) at=1.797u
 meas tran source_ref2 find v(x1.xhx.source) at=1.797u
 
@@ -67,7 +68,7 @@ let unit = 50f * 1.2
 let ref_difference_d1 = (q_x_d1 - q_mirror_d1) / unit
 let ref_difference_d0 = (q_mirror_d0 - q_x_d0) / unit
 let half_match = (q_mirror_d1 - q_x_d0) / q_x_d0
-let late_pct = late_mirror_d1 / unit * 100
+let phi4_difference_pct = (phi4_mirror_d1 - phi4_x_d1) / unit * 100
 let repeat_fc = (q_x_d1 - q_x_d1_before) * 1e15
 let mirror_d1_fc = q_mirror_d1 * 1e15
 let x_d1_fc = q_x_d1 * 1e15
@@ -81,7 +82,7 @@ echo "x_d0_fc = $&x_d0_fc"
 echo "ref_difference_d1 = $&ref_difference_d1"
 echo "ref_difference_d0 = $&ref_difference_d0"
 echo "half_match = $&half_match"
-echo "late_pct = $&late_pct"
+echo "phi4_difference_pct = $&phi4_difference_pct"
 echo "repeat_fc = $&repeat_fc"
 echo "source_ref1_v = $&source_ref1"
 echo "source_ref2_v = $&source_ref2"
