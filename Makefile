@@ -68,7 +68,7 @@ build/tight/%_tight/spec/values.csv: logic
 CROSSINGS_OUT ?= build/crossings
 CORNERS_ALL := typical slow fast slow_cold fast_hot_low slow_low_rc fast_high_rc
 BLOCK_BENCHES := input_branch reference_path path_swap mirror bucket bias \
-                 comparator nonoverlap level_up level_down
+                 comparator comparator_steps nonoverlap level_up level_down
 comma := ,
 empty :=
 space := $(empty) $(empty)
