@@ -18,7 +18,7 @@ XPC1 cas_p1 on_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.
 XPC2 cas_p2 on_b cas_p1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XPC3 cas_p3 on_b cas_p2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XPC4 vcasc on_b cas_p3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
-XMC vcasc vcasc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ W/L 0.026 puts vcasc near 1.4 V, so the mirror tails stay out of triode on the packet peak
+XMC vcasc vcasc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ W/L 0.021 puts vcasc near 1.45 V, so the mirror pair keeps its drain voltage on the peak of two packets and the charge into x stays flat near vb
 
 * VB FOLLOWER
 XMF1 vdd ref_g vb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ six units of XMT at its current density, so vb sits near ref_s

@@ -189,3 +189,38 @@ Each step of the column carried about 1 % of the previous cycle's reference step
 Checked and found sound: the charge of one cycle and of a conversion (the phi4 packets are the same in both halves and cancel in n1 - n2, and the step is (1 + k) C_REF (VREF1 - VREF2)), the memory left after the phi4 transfer (about 1e-5 to 3e-5 of the reference step, because that transfer starts in strong inversion), gate VREF2 rather than VREF1 in phi4, the other paths from one decision to the next step (mirror carry-over, kickback, select edges, reference draws), the x excursion in phi4 (at most QREF2, about 62 mV), the mirror input window, mirror settling before the read, the strobe after a phi4 packet, the exchange loss, the select timing and sleep. Not checked in the review: CPU time, device parameters beyond textbook values, level-shifter delays, layout and logic.
 
 The change was built and run through CI at commit 36f3c91. The lag, the gaps and the offsets behaved as the review expected, and G at fast came out over its budget as its first row warned. The wake-up row then missed at slow (1.11 mV), which the review had ranked minor, so the change was taken out again (design failure notes).
+
+
+Review of the corners-and-mismatch work
+---------------------------------------
+
+The column that met the offset at every corner was rerun from its own configuration: the mismatch runs at the three corners, a second fixed-seed draw of 16 at fast, single conversions at half the reference span, at full scale and reversed, and the fast sample with the largest drift as 256- and 1024-cycle conversions. A fresh reviewer then checked the findings by hand from the specification, the plan and the cells. Findings 13 and 17 belong to the input range over mismatch and the product mode, which come next, and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every cycle adds the same charge whatever the input and the decision (the drift). It cancels in E but adds to the signal in one half, and the drift sigma over mismatch is 0.21 / 0.18 / 0.21 V at typical / slow / fast against 0.2 V of headroom. The fast sample with the largest drift (-0.52 V) overloads at 1.0 V and reads 19.6 mV off over 256 cycles.
+     - fatal
+     - A range row at every corner (headroom at least 5.2 times the drift's RMS about zero), then a wider headroom or a mirror exchange proved in a charge-level loop model first.
+     - Not built yet. Pending as range.
+   * - The fast offset sigma has no margin: 0.769 mV in CI's draw, 1.110 mV in a second draw of 16, 0.941 mV over both.
+     - serious
+     - The phi4 reference transfer removes the decision memory of the reference source nodes. With the comparator resolved as the circuit resolves it (next rows), the fast mismatch run reads an offset sigma of 0.91 mV without the phi4 transfer and 0.69 mV with it (1 ns strobe grid).
+     - offset_sigma at fast in CI, held to 0.7 mV by the Budgets table.
+   * - The wake-up row is the difference of two single conversions, each with about 0.55 mV rms of pattern-dependent and numerical error, so a change can pass or miss it by chance. The phi4 transfer that missed it at slow (1.11 mV) reads 0.21 mV there under chgtol 1e-15.
+     - serious
+     - The phi4 transfer is kept. The conversion decks resolve the comparator faithfully, which makes a conversion's decisions follow the circuit rather than the step control. The wake-up figure at chgtol 1e-15 is the budget that judges the row's numerics, and it stands in signoff/pending until it is met at every corner.
+     - The wake-up rows, and the tight rerun at fast in the design failure notes.
+   * - Under the column's tolerances and a 20 ns step limit the comparator bench resolved a 30 mV input wrongly in 10 of 60 strobes at slow and cold, while about 10 % of the loop's strobes see under 3 mV.
+     - serious
+     - Every conversion deck forces time points every 0.5 ns from 15 to 30 ns after each phi1 clock edge (``benches/common/strobe_grid.spice``), across the strobe and the regeneration at every corner. Without it the comparator alone decides 2 mV wrongly in 14 or 15 of 30 strobes at the three corners, and a 1 ns grid still decides every 2 mV strobe wrongly at fast. It adds about 7 % to a conversion's CPU at 1 ns spacing.
+     - ``benches/blocks/comparator_steps.sp`` (60 strobes at 30 mV and 2 mV under the column's step limit and tolerances) at the three corners and the four crossings, and ``make crossings``. The comparison of one zero-input conversion's decisions under the column's and under tight tolerances is not run yet (pending as decision_check).
+   * - The product mode has never run on transistors. A 1024-cycle conversion that overloads in its first half still lands within the 15 mV of the convert row.
+     - serious
+     - 1024-cycle conversions of 1.0 V on transistors at each corner and on the sample with the largest drift, each tracking, within 3 mV of its 128-cycle twin and within the convert row's limit.
+     - Not built yet. Pending as product_mode.

@@ -45,6 +45,15 @@ The zero-input offset is the half-to-half difference of a mean step of up to 10 
 Three attempts to meet the check within the CI time: chgtol 1e-14 and 1e-15 (0.52 and 0.32 mV rms from the tight offsets, at 2.0 and 3.25 times the iterations); trtol 0.3 (offset sigma 0.53 mV, 0.24 mV from the tight run, at 1.5 times); trtol 0.1 (offset sigma 0.33 mV and gain sigma agree, at 2.07 times, but the INL then reads 1.68 mV against 1.05 mV, because each of its five levels is a single conversion that moves by up to 0.7 mV between accurate option sets).
 The column keeps its tolerances, whose offset sigma is pessimistic at typical but not at fast (next note), and the numerical check stands in signoff/pending.
 
+**The simulated comparator decided small inputs by chance.**
+Under the column's charge tolerance and its 20 ns step limit, the comparator alone decided a 2 mV input wrongly in 14 or 15 of 30 strobes and a 30 mV input wrongly in 1 to 3 of 30, at typical, slow and fast.
+Every charge inside the latch is far under chgtol, so the step control does not see the regeneration, and the step that it takes across the strobe picks the side.
+Each wrong decision was counted as it was applied, so the estimate stayed consistent, but the conversion benches ran decision patterns that the circuit would not make.
+Forced time points every 1 ns across the strobe fixed it at typical and slow, but still decided every 2 mV strobe wrongly at fast, and 2 ns points decided all 60 wrongly at typical.
+Every conversion deck now includes ``benches/common/strobe_grid.spice``, which forces a time point every 0.5 ns from 15 to 30 ns after each phi1 clock edge. The strobe crosses mid-supply 18 to 23 ns after the edge at the corners and the fast-hot-low crossing, and the latch resolves within about 3 ns.
+The comparator bench under the column's step limit and tolerances (``benches/blocks/comparator_steps.sp``) then decides all 60 strobes correctly at the three corners and the four crossings, and with the strobe moved to 17 or 24 ns after the edge.
+Every conversion of a deck must start a whole number of cycles after the first for one grid to serve them all, so the second mismatch conversion, the linearity pitch and the wake-up conversions after the first moved by 100 to 400 ns.
+
 **The reference follower's source node remembers the last decision.**
 Each bucket step of the mismatch runs carries about 1 % of the previous cycle's reference step. A fit of each half's steps to m + D_v (2 d_k - 1) + L (2 d_(k-1) - 1) gives L = -0.21 mV at typical and -0.32 to -0.36 mV at fast, and the gain-match block bench reads the same in the reference path alone (lag -0.79 % at typical, -1.19 % at fast).
 The lag follows the capacitance on the follower's source node. With the n-well estimate at 0.1, 7 and 14 fF the bench reads -0.79, -1.19 and -1.66 % at fast, and moving the select fall from 50 ns to 10 ns into phi3 leaves -0.75 %.
