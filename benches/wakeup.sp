@@ -24,6 +24,10 @@ Vsoc soc 0 pwl(0 0 {t_soc1} 0 {t_soc1+1n} {vdd_logic} {t_soc1+100n} {vdd_logic} 
 + {t_soc3} 0 {t_soc3+1n} {vdd_logic} {t_soc3+100n} {vdd_logic} {t_soc3+101n} 0)
 .ic v(xcol.x)=0 v(xcol.r)=0
 
+* The row is the difference of two single conversions, and under the column's charge tolerance each
+* carries about 0.5 mV of step-control error, so this deck runs at chgtol 1e-15 (about 3 times the CPU).
+.option chgtol=1e-15
+
 .tran 1n {t_stop} 0 20n
 .control
 run

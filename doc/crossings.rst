@@ -142,6 +142,70 @@ That is up to 1.7 % of gain that the model must carry.
 Other observations
 ------------------
 
-- Under the column's charge tolerance (chgtol 1e-13) and a 20 ns step limit, a run of the comparator alone at slow_cold resolved a 30 mV input wrongly in 10 of 60 strobes, and made no error with a 1 ns step limit or chgtol 1e-14. The conversion benches keep chgtol 1e-13. The count and steer use the same registered decision, so such a cycle is counted as it was applied and the estimate stays consistent, but the decision pattern is not the circuit's.
+- Under the column's charge tolerance (chgtol 1e-13) and a 20 ns step limit, a run of the comparator alone at slow_cold resolved a 30 mV input wrongly in 10 of 60 strobes, and made no error with a 1 ns step limit or chgtol 1e-14. The conversion decks now force time points across the strobe (next section).
 - The supplies were split by hand on the two level shifters (``--at vdd=3.63`` at slow_cold and fast_hot_low, ``--at vdd=2.97`` at fast_high_rc). Both switch without overlap, with delays of at most 1.13 ns (level_up) and 0.93 ns (level_down).
 - vb lies at 0.78 to 0.97 V, above the 0.65 V and 0.87 V of the Budgets table, which predates the lift.
+
+Reference phi4 transfer, raised vcasc and the strobe grid
+---------------------------------------------------------
+
+The reference path gained its phi4 transfer and vcasc was raised to about 1.45 V afterwards, so the blocks that changed were run again at the four crossings with ``signoff sim benches/crossings.toml`` on the cells of commit fe4ec6d. The comparator's new bench under the column's step limit and tolerances ran at the three corners and the four crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_low_rc
+     - fast_high_rc
+   * - Reference difference, d = 1 (units of C x 1.2 V)
+     - 1.090
+     - 1.100
+     - 0.947
+     - 1.262
+   * - Follower source at the end of a VREF2 transfer (V)
+     - 1.382
+     - 1.107
+     - 1.376
+     - 1.115
+   * - Change of the x half's charge from one d = 1 cycle to the next (fC)
+     - -0.024
+     - 0.004
+     - 0.017
+     - 0.0004
+   * - vcasc (V)
+     - 1.440
+     - 1.298
+     - 1.440
+     - 1.476
+   * - Mirror k on a 120 fC packet
+     - 0.9996
+     - 1.0000
+     - 0.9996
+     - 1.0000
+   * - Packet unmirrored after 100 ns (%)
+     - 0.22
+     - 1.39
+     - 0.22
+     - 0.57
+   * - vcasc settled to 1 mV after power-up (ns)
+     - 886
+     - **1036**
+     - 887
+     - 834
+   * - Buckets settled to vb after power-up (ns)
+     - 799
+     - 910
+     - 746
+     - 673
+   * - Comparator decisions correct of 60 (30 mV and 2 mV)
+     - 60
+     - 60
+     - 60
+     - 60
+
+The comparator bench also decides all 60 at typical, slow and fast.
+The x half delivers the same charge from one cycle to the next within 0.03 fC at every crossing.
+vcasc at fast_hot_low settles in 1036 ns, against 901 ns with the vcasc diode at L = 16 and the 1 us budget, because the longer diode has less transconductance on the same current.
+A diode at L = 16 fed with 1.25 times the current (the four stack devices at W = 0.525) gives 1.43 to 1.45 V at the corners and settles in 706 to 784 ns there and in 956 ns at fast_hot_low, but the x charge bench then reads -2.18 and -2.53 fC/V at fast and -2.03 and -2.20 fC/V at typical near vb, over the 2.1 fC/V budget, so it was not taken. The miss is listed in signoff/pending.

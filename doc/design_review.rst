@@ -159,7 +159,7 @@ Each step of the column carried about 1 % of the previous cycle's reference step
      - Covered by
    * - The X half's phi4 packet ends with its gate at VREF2 and x on its drain, with only about 0.15 V across the follower at fast and 85 C. Its end level then follows V(x) by about 1 %, and the packets into x with low headroom rise from 0.5 to 1.5 a cycle at zero input, which could use most of the G budget (2.1 fC/V on the 2.1 pF bucket).
      - serious
-     - The x charge bench reads local slopes of -2.43 and -1.78 fC/V at typical, -2.34 and -3.06 fC/V at fast and -0.96 and -1.71 fC/V at slow (0.7 to 0.8 V and 0.8 to 0.9 V), against -1.73 and -1.20, -1.64 and -1.53, and -1.09 and -1.61 fC/V before. Near the x level this is over the budget at fast. vb was not lowered, because the mirror's own slope grows below 0.7 V. The miss stands in signoff/pending.
+     - The x charge bench reads local slopes of -2.43 and -1.78 fC/V at typical, -2.34 and -3.06 fC/V at fast and -0.96 and -1.71 fC/V at slow (0.7 to 0.8 V and 0.8 to 0.9 V), against -1.73 and -1.20, -1.64 and -1.53, and -1.09 and -1.61 fC/V before. Near the x level this is over the budget at fast. vb was not lowered, because the mirror's own slope grows below 0.7 V. When the transfer was built again, vcasc was raised to about 1.45 V, which gives the mirror pair room on the packet peak, and the slopes read -1.93 and -1.41 fC/V at typical, -1.72 and -0.76 fC/V at fast and -1.36 and -1.70 fC/V at slow, within the budget near vb.
      - ``benches/blocks/x_charge.sp`` at three corners, the mismatch run at fast.
    * - The feedback step loses the old source-node term and some d-dependent charge now flows in phi4, so a gain figure or a model parameter taken from phi2 and phi3 alone, or carrying the old residue, would be off by 1 to 3 %.
      - minor
@@ -188,7 +188,7 @@ Each step of the column carried about 1 % of the previous cycle's reference step
 
 Checked and found sound: the charge of one cycle and of a conversion (the phi4 packets are the same in both halves and cancel in n1 - n2, and the step is (1 + k) C_REF (VREF1 - VREF2)), the memory left after the phi4 transfer (about 1e-5 to 3e-5 of the reference step, because that transfer starts in strong inversion), gate VREF2 rather than VREF1 in phi4, the other paths from one decision to the next step (mirror carry-over, kickback, select edges, reference draws), the x excursion in phi4 (at most QREF2, about 62 mV), the mirror input window, mirror settling before the read, the strobe after a phi4 packet, the exchange loss, the select timing and sleep. Not checked in the review: CPU time, device parameters beyond textbook values, level-shifter delays, layout and logic.
 
-The change was built and run through CI at commit 36f3c91. The lag, the gaps and the offsets behaved as the review expected, and G at fast came out over its budget as its first row warned. The wake-up row then missed at slow (1.11 mV), which the review had ranked minor, so the change was taken out again (design failure notes).
+The change was built and run through CI at commit 36f3c91. The lag, the gaps and the offsets behaved as the review expected, and G at fast came out over its budget as its first row warned. The wake-up row then missed at slow (1.11 mV), which the review had ranked minor, so the change was taken out again (design failure notes). It was built again later with the comparator resolved faithfully in the conversion decks and vcasc raised (next review and design failure notes).
 
 
 Review of the corners-and-mismatch work

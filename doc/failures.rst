@@ -127,6 +127,14 @@ With chgtol 1e-13 the reference charge at single x levels jumped by -7 and +9 fC
 A rerun with chgtol 1e-15 gave smooth readings within 0.1 fC of a straight line.
 The x charge bench sets chgtol 1e-15 for itself.
 
+**The phi4 reference transfer steepened the charge into x at fast.**
+The x half's phi4 packet ends with its gate at VREF2 and only about 0.15 V across its follower at fast, so its end level follows V(x), and the x charge bench read local slopes of -2.34 and -3.06 fC/V (0.7 to 0.8 V and 0.8 to 0.9 V) at fast against the 2.1 fC/V budget.
+A lower vb does not help, because at fast the mirror's slope grows below 0.7 V faster than the reference's falls (the least slope over the window is -2.34 fC/V, at 0.7 to 0.8 V).
+The metered split at fast put -1.3 to -1.45 fC/V on the mirror, where both phi2 packets meet on one peak.
+vcasc was moved both ways with the vcasc diode's length (L = 16 before). At L = 12 and 10 (lower vcasc) the fast slopes were -3.95 and -3.72, and -3.17 and -3.23 fC/V, worse. At L = 20 (vcasc 1.44 to 1.48 V against 1.38 to 1.39 V) they are -1.72 and -0.76 fC/V at fast, -1.93 and -1.41 fC/V at typical and -1.36 and -1.70 fC/V at slow, within the budget near vb at every corner. L = 24 lies outside the kit model's length bins.
+The higher vcasc gives the mirror pair more drain voltage on the packet peak at the cost of the cascode's own: the mirror bench reads k at an output of 0.45 V of 0.9954 against 0.9967 at fast, 0.57 % of a 120 fC packet unmirrored after 100 ns at fast against 0.34 % (the column reads 300 ns later), and vcasc settling in 794 to 879 ns after power-up against 733 to 760 ns, inside the 1 us wake-up budget.
+The vcasc diode is now L = 20.
+
 **Exchange lost 2.4 % of the loop state with 2.1 pF buckets.**
 Doubling the buckets was expected to halve the first cut's loss, but the bucket bench still read an exchange gain of 0.977.
 Two exchanges in a row separate the loss from the offset of the switch charge, and the loss matches the parasitics that stay behind on x and r, about 48 fF against 2.1 pF.

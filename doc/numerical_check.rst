@@ -193,3 +193,13 @@ Without the memory the offset no longer hangs on the tolerances by more than its
 The numerical check stays open in signoff/pending until the memory is removed for good and ``make tight`` is run again.
 
 What was not run: the tight runs at slow and fast, a second tight linearity run, and the tight runs with the trtol sets.
+
+The phi4 transfer again, with the comparator resolved
+-----------------------------------------------------
+
+The conversion decks now force time points across the strobe (design failure notes), so the comparator decides as the circuit does rather than as the step control happens to integrate it.
+We compared one 32-cycle zero-input conversion at typical (the mismatch deck without mismatch, on the cells of commit fe4ec6d) under the column's tolerances and under reltol 1e-4 and chgtol 1e-16.
+The two runs take the same 30 decisions from cycle 3 on, in both of the deck's conversions. The first strobe sees only the residue of the bucket reset (-0.12 mV under the column's tolerances, -0.17 mV under tight ones), and the two runs take the first two decisions in the other order, after which their bucket reads agree again.
+The zero-input offset reads -0.06 mV and -0.28 mV, and the gain 1.0001 and 1.0007. The tight run took 1,114 s against 182 s.
+
+``make tight`` was not run again on these cells, so the numerical check stays open.

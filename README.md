@@ -72,17 +72,17 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | Block | Content |
 |---|---|
 | input_branch | 50 fF MIM, precharge PMOS, transfer gate, PMOS follower 4/2 with its body on its source |
-| reference_path | two copies of the input branch, one on mirror_in and one on x, each with VREF1 and VREF2 sampling switches on its follower gate |
+| reference_path | two copies of the input branch, one on mirror_in and one on x, each with VREF1 and VREF2 sampling switches on its follower gate, and two NOR gates that make the precharge (phi1 or phi3) and transfer (phi2 or phi4) drives of both halves |
 | path_swap | four transmission gates that exchange V_RESET and V_IMAGE between the follower gates |
 | mirror | wide-swing cascoded NMOS mirror (18/2 pair and 10/1 cascodes, each in two fingers) with long PMOS standing sources into both sides |
 | bucket | two buckets of 42 separate 50 fF units, NMOS exchange and reset switches |
-| bias | long PMOS stacks with their gates on a rail, NMOS diodes for vcasc and vb, a six-unit follower for vb |
+| bias | long PMOS stacks with their gates on a rail, NMOS diodes for vcasc (about 1.45 V) and vb, a six-unit follower for vb |
 | comparator | PMOS-input StrongARM with a NOR latch |
 | nonoverlap | four-phase NOR ring at 3.3 V fed back from its final drivers, strobe timer |
 | level_up | cross-coupled PMOS with thick NMOS pull-downs and a thin input inverter |
 | level_down | thick inverter on vdd_logic followed by a thin inverter |
 
-Every packet moves in phi2. The input branches and both reference halves precharge in phi1 and transfer in phi2, and phi3 and phi4 leave the mirror and the buckets to settle before the strobe. The reference selects (steer for the mirror half, steer_x for the x half) are control outputs that rise on the falling clock edge in phi1 and fall on the falling clock edge in phi3, so each follower gate is at its reference 50 ns before its transfer gate opens. At all other times both gates rest at VREF2.
+The input branches precharge in phi1 and transfer in phi2. Both reference halves precharge in phi1 and phi3 and transfer in phi2 and phi4, each into its own drain. In phi2 the decision picks which half takes VREF1, and in phi4 both take VREF2, so every reference source node starts the next phi2 from the same state whatever the decisions before it. The reference selects (steer for the mirror half, steer_x for the x half) are control outputs that rise on the falling clock edge in phi1 and fall on the falling clock edge in phi3, so each follower gate is at its reference 50 ns before its transfer gate opens. At all other times both gates rest at VREF2. The mirror and the buckets settle in phi3 and phi4 before the strobe.
 
 The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies to it. Every bias comes from long PMOS stacks with their gates on a rail, driven into diode-connected NMOS devices (bias) or into the mirror, and the only feedback loop is the modulator itself, closed through the clocked comparator and the control. The comparator is a latch that is reset every cycle, and the vb follower is an open-loop source follower.
 
