@@ -210,15 +210,15 @@ The column that met the offset at every corner was rerun from its own configurat
      - Not built yet. Pending as range.
    * - The fast offset sigma has no margin: 0.769 mV in CI's draw, 1.110 mV in a second draw of 16, 0.941 mV over both.
      - serious
-     - The phi4 reference transfer removes the decision memory of the reference source nodes. With the comparator resolved as the circuit resolves it (next rows), the fast mismatch run reads an offset sigma of 0.91 mV without the phi4 transfer and 0.69 mV with it (1 ns strobe grid).
+     - The phi4 reference transfer removes the decision memory of the reference source nodes. With the comparator resolved as the circuit resolves it (next rows), the fast mismatch run reads an offset sigma of 0.91 mV without the phi4 transfer and 0.69 mV with it (1 ns strobe grid), and 0.81 mV in the clean-clone CI run of commit fe4ec6d (0.5 ns grid, vcasc raised). That is over the 0.7 mV of the Budgets table, which stands in signoff/pending as offset_margin.
      - offset_sigma at fast in CI, held to 0.7 mV by the Budgets table.
    * - The wake-up row is the difference of two single conversions, each with about 0.55 mV rms of pattern-dependent and numerical error, so a change can pass or miss it by chance. The phi4 transfer that missed it at slow (1.11 mV) reads 0.21 mV there under chgtol 1e-15.
      - serious
-     - The phi4 transfer is kept. The conversion decks resolve the comparator faithfully, which makes a conversion's decisions follow the circuit rather than the step control. The wake-up figure at chgtol 1e-15 is the budget that judges the row's numerics, and it stands in signoff/pending until it is met at every corner.
-     - The wake-up rows, and the tight rerun at fast in the design failure notes.
+     - The phi4 transfer is kept. With faithful decisions the clean-clone CI run of commit fe4ec6d still missed at typical (1.16 mV) where chgtol 1e-15 reads 0.27 mV. The wake-up deck now runs at chgtol 1e-15 itself and the row is judged on that figure: 0.27, 0.47 and 0.28 mV in the clean-clone CI run of commit f77837b, at 1,605 to 1,666 s a run.
+     - The wake-up rows, run at chgtol 1e-15.
    * - Under the column's tolerances and a 20 ns step limit the comparator bench resolved a 30 mV input wrongly in 10 of 60 strobes at slow and cold, while about 10 % of the loop's strobes see under 3 mV.
      - serious
-     - Every conversion deck forces time points every 0.5 ns from 15 to 30 ns after each phi1 clock edge (``benches/common/strobe_grid.spice``), across the strobe and the regeneration at every corner. Without it the comparator alone decides 2 mV wrongly in 14 or 15 of 30 strobes at the three corners, and a 1 ns grid still decides every 2 mV strobe wrongly at fast. It adds about 7 % to a conversion's CPU at 1 ns spacing.
+     - Every conversion deck forces time points every 0.5 ns from 15 to 30 ns after each phi1 clock edge (``benches/common/strobe_grid.spice``), across the strobe and the regeneration at every corner. Without it the comparator alone decides 2 mV wrongly in 14 or 15 of 30 strobes at the three corners, and a 1 ns grid still decides every 2 mV strobe wrongly at fast. With a 1 ns grid a 32-cycle mismatch deck took 6 to 8 % more CPU than without it (typical, slow and fast, run side by side). The 0.5 ns grid was not timed against a run without it on the same machine.
      - ``benches/blocks/comparator_steps.sp`` (60 strobes at 30 mV and 2 mV under the column's step limit and tolerances) at the three corners and the four crossings, and ``make crossings``. The comparison of one zero-input conversion's decisions under the column's and under tight tolerances is not run yet (pending as decision_check).
    * - The product mode has never run on transistors. A 1024-cycle conversion that overloads in its first half still lands within the 15 mV of the convert row.
      - serious

@@ -63,7 +63,16 @@ Attempt 1, reviewed first (design review notes): both halves precharged again in
 The gain-match bench read a lag of -0.03, -0.015 and -0.001 % at typical, fast and slow and a gain ratio of 1.002, 0.999 and 1.004, and the fast mismatch run a fitted lag of -0.011 mV, a step residual without it of 0.06 mV, and an offset sigma of 0.42 mV (0.33 mV for the first 8 samples under trtol 0.1).
 The clean-clone CI run of that change (commit 36f3c91) read offset sigma 0.51, 0.24 and 0.42 mV at typical, slow and fast, and gain sigma over mean under 0.0021, but the wake-up row missed at slow (1.11 mV against 1.0 mV, while the 1 us stretch row read 0.17 mV there), and the convert error at fast rose from 0.46 to 1.79 mV.
 The x charge bench also read a steeper charge into x at fast (-2.3 to -3.1 fC/V near the x level against 2.1 fC/V allowed), because the x half's phi4 packet ends with about 0.15 V across its follower.
-The change was taken out again, and the memory stands in signoff/pending.
+The change was taken out again, and the memory stood in signoff/pending.
+Attempt 2 built the same transfer again once the conversion decks resolved the comparator faithfully (the strobe grid above), with vcasc raised for the charge into x (below).
+With faithful decisions the fast mismatch run read an offset sigma of 0.91 mV without the phi4 transfer and 0.69 mV with it (both with a 1 ns grid and the old vcasc), so the transfer is kept.
+The clean-clone CI run of commit fe4ec6d (0.5 ns grid, vcasc raised) read offset sigma 0.47, 0.37 and 0.81 mV (repeated exactly by the run of commit f77837b) at typical, slow and fast, gain sigma over mean 0.0018 to 0.0024, INL 1.06 mV and convert errors of 0.83, 0.02 and 2.04 mV. The memory is gone (the gain-match bench's lag is -0.03, -0.015 and -0.001 % at typical, fast and slow), but the fast offset sigma stays over the 0.7 mV that the Budgets table allows in CI, so that budget stands in signoff/pending.
+The same run missed the wake-up row at typical (1.16 mV), next note.
+
+**The wake-up row was decided by the step control.**
+The wake-up figure is the difference of two 128-cycle conversions of the same input. Each conversion's estimate moves by a few tenths of a millivolt with the decision pattern, through the charge into x against V(x) and the exchange loss, and under chgtol 1e-13 the step control alone changes the pattern.
+With the phi4 transfer and the strobe grid the clean-clone CI run of commit fe4ec6d read 1.16, 0.03 and 0.06 mV at typical, slow and fast (1 us stretch row 0.46, 0.03 and 0.38 mV), while the same deck under chgtol 1e-15 read 0.27, 0.47 and 0.28 mV (1 us: 0.27, 0.25 and 0.22 mV). Earlier runs of other cells had missed at slow by the same mechanism (1.11 mV under chgtol 1e-13 and 0.21 mV under 1e-15, design review notes).
+The wake-up deck now sets chgtol 1e-15 for itself. In the clean-clone CI run of commit f77837b it read 0.27, 0.47 and 0.28 mV (1 us: 0.27, 0.25 and 0.22 mV), the same as the run above under that tolerance, and each wake-up run took 1,605 to 1,666 s, the longest runs of CI, which finished in 39 min 43 s.
 
 **The clock buffer in front of the logic model cost 40 % of the run time.**
 Its sharp edge at the bridge forced picosecond steps on every clock edge, and the logic model reads only a digital clock.
@@ -132,7 +141,8 @@ The x half's phi4 packet ends with its gate at VREF2 and only about 0.15 V acros
 A lower vb does not help, because at fast the mirror's slope grows below 0.7 V faster than the reference's falls (the least slope over the window is -2.34 fC/V, at 0.7 to 0.8 V).
 The metered split at fast put -1.3 to -1.45 fC/V on the mirror, where both phi2 packets meet on one peak.
 vcasc was moved both ways with the vcasc diode's length (L = 16 before). At L = 12 and 10 (lower vcasc) the fast slopes were -3.95 and -3.72, and -3.17 and -3.23 fC/V, worse. At L = 20 (vcasc 1.44 to 1.48 V against 1.38 to 1.39 V) they are -1.72 and -0.76 fC/V at fast, -1.93 and -1.41 fC/V at typical and -1.36 and -1.70 fC/V at slow, within the budget near vb at every corner. L = 24 lies outside the kit model's length bins.
-The higher vcasc gives the mirror pair more drain voltage on the packet peak at the cost of the cascode's own: the mirror bench reads k at an output of 0.45 V of 0.9954 against 0.9967 at fast, 0.57 % of a 120 fC packet unmirrored after 100 ns at fast against 0.34 % (the column reads 300 ns later), and vcasc settling in 794 to 879 ns after power-up against 733 to 760 ns, inside the 1 us wake-up budget.
+The higher vcasc gives the mirror pair more drain voltage on the packet peak at the cost of the cascode's own: the mirror bench reads k at an output of 0.45 V of 0.9954 against 0.9967 at fast, 0.57 % of a 120 fC packet unmirrored after 100 ns at fast against 0.34 % (the column reads 300 ns later), and vcasc settling in 794 to 879 ns after power-up against 733 to 760 ns at the corners, inside the 1 us wake-up budget (but 1036 ns at the fast-hot-low crossing, crossings note).
+Each local slope is one 0.1 V step between two levels, whose readings scatter by about 0.1 fC, so a single slope is good to about 1 fC/V. The order of the four diode lengths holds beyond that at fast, but a diode at L = 16 fed 1.25 times the current, with vcasc within 30 mV of L = 20, read -2.18 and -2.53 fC/V at fast, so small moves of vcasc cannot be ranked by this bench.
 The vcasc diode is now L = 20.
 
 **Exchange lost 2.4 % of the loop state with 2.1 pF buckets.**

@@ -16,27 +16,27 @@ olesum is a column-parallel incremental delta-sigma converter for a CMOS image s
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit 84c53b8, with nothing else on the machine. That run took 51 minutes on 8 cores and 17,434 s of ngspice time, and its planted fault was caught by the sleep current row. Every figure is the same as in the earlier clean-clone runs at a8b51b4 and 2f66bb6, and the cells and benches of the current commit are those of 84c53b8 (a change to the reference path made in between was taken out again). Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
+All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit f77837b, with nothing else on the machine but three short block runs (under a minute each) in its first ten minutes. That run took 39 minutes 43 seconds on 8 cores and 10,625 s of ngspice time, and its planted fault was caught by the sleep current row. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Convert error, 128 cycles, 0.5 V (mV) | 10 at typical, 15 at every corner | 0.33 | 2.52 | 0.46 | met |
-| Offset sigma, 32 cycles (mV) | 1.0 | 0.59 | 0.42 | 0.77 | met |
-| Offset sigma, stretch (mV) | 0.5 | 0.59 | 0.42 | 0.77 | stretch, met at slow |
-| Gain sigma over mean, same run | 0.015 | 0.0036 | 0.0020 | 0.0029 | met |
-| INL, five levels over 1.0 V, 32 cycles (mV) | 2.0 at typical | 1.23 | | | met |
-| Wake-up, 2 us after release (mV) | 1.0 | 0.03 | 0.42 | 0.15 | met |
-| Wake-up, 1 us after release, stretch (mV) | 1.0 | 0.002 | 0.55 | 0.18 | stretch, met |
-| Active power, both supplies (uW) | 100 at typical | 44.0 | | | met |
-| Power-down current, both supplies (uA) | 2 at fast and 85 C | | | 0.416 | met |
+| Convert error, 128 cycles, 0.5 V (mV) | 10 at typical, 15 at every corner | 0.83 | 0.02 | 2.04 | met |
+| Offset sigma, 32 cycles (mV) | 1.0 | 0.47 | 0.37 | 0.81 | met |
+| Offset sigma, stretch (mV) | 0.5 | 0.47 | 0.37 | 0.81 | stretch, met at typical and slow |
+| Gain sigma over mean, same run | 0.015 | 0.0018 | 0.0021 | 0.0024 | met |
+| INL, five levels over 1.0 V, 32 cycles (mV) | 2.0 at typical | 1.06 | | | met |
+| Wake-up, 2 us after release (mV) | 1.0 | 0.27 | 0.47 | 0.28 | met |
+| Wake-up, 1 us after release, stretch (mV) | 1.0 | 0.27 | 0.25 | 0.22 | stretch, met |
+| Active power, both supplies (uW) | 100 at typical | 46.3 | | | met |
+| Power-down current, both supplies (uA) | 2 at fast and 85 C | | | 0.417 | met |
 | DNL and missing codes at N = 1024, model gain | | | | | model not built, pending |
 | Control bench, reset test, flow | | | | | not built, pending |
 
-The wake-up conversions start from buckets discharged to ground, as after a long standby. The active power splits into 32.3 uW on the 3.3 V supply and 11.8 uW on the 1.8 V logic supply (power bench at typical, run by `signoff sim` on the same circuits). In sleep, 0.015 uA is drawn by the analog column and 0.40 uA by the logic.
+The wake-up conversions start from buckets discharged to ground, as after a long standby, and the wake-up deck runs at chgtol 1e-15, because under the column's chgtol of 1e-13 the difference of two single conversions moved by up to 1.2 mV with the step control alone (design failure notes).
 
-Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason, among them the exchange loss (1.8 to 2.3 % at the corners against a 1 % budget), the numerical check (under reltol 1e-4 and chgtol 1e-16 the typical offset sigma reads 0.29 mV, against 0.59 mV above, more than the 0.2 mV allowed apart) and the CI time (46 to 51 minutes against 45).
+Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason. Among them are the exchange loss (1.8 to 2.3 % at the corners against a 1 % budget), the offset margin (0.81 mV at fast against the 0.7 mV that the plan allows in CI so that another draw stays under 1.0 mV), the numerical check (not yet rerun on this column), the CI time (met in this run, on a faster machine than the earlier runs and without the drawn core) and the settling of vcasc at the fast, hot, low-supply crossing (1036 ns against 1 us).
 
-The offset figures are not yet robust. Each bucket step carries about 1 % of the previous cycle's reference step, left on the reference followers' source nodes, so a conversion's offset depends on its decision pattern, which at zero input is chaotic. The fast mismatch run under a tenth of the allowed truncation error (`signoff sim` of the mismatch bench at fast, 16 samples, on these cells with trtol=0.1 added to the configuration's options) reads an offset sigma of 1.05 mV, over the 1.0 mV limit, where the CI run reads 0.77 mV. A second reference transfer in phi4 removed the memory and brought that figure to 0.42 mV in CI, but the wake-up row then missed at slow (1.11 mV), so it was taken out again (design failure notes). The memory stands in `signoff/pending` as reference_memory.
+The conversion decks force simulator time points every 0.5 ns across the comparator's strobe. Without them, under the column's tolerances, the comparator decided a 2 mV input by chance, so every conversion ran a decision pattern that the circuit would not make (design failure notes, and the comparator bench under the column's time steps in `benches/blocks/comparator_steps.sp`).
 
 ## Use
 
@@ -59,7 +59,7 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and `column.spice`, which connects them |
 | `rtl/olesum_control.sv` | conversion control (phases, cycle count, swap, exchange, up/down count) |
-| `benches/` | ngspice decks for the locked benches; `benches/blocks/` holds one bench for each block |
+| `benches/` | ngspice decks for the locked benches; `benches/blocks/` holds one bench for each block, and `benches/common/` the column, control, sources and strobe time points that the decks share |
 | `olesum/` | the estimate: reads the bucket nodes and decisions of a run and prints the input-referred figures |
 | `scripts/` | synthesis of the control to sky130_fd_sc_hd and its transistor-level netlist |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
