@@ -208,4 +208,4 @@ The reference path gained its phi4 transfer and vcasc was raised to about 1.45 V
 The comparator bench also decides all 60 at typical, slow and fast.
 The x half delivers the same charge from one cycle to the next within 0.03 fC at every crossing.
 vcasc at fast_hot_low settles in 1036 ns, against 901 ns with the vcasc diode at L = 16 and the 1 us budget, because the longer diode has less transconductance on the same current.
-A diode at L = 16 fed with 1.25 times the current (the four stack devices at W = 0.525) gives 1.43 to 1.45 V at the corners and settles in 706 to 784 ns there and in 956 ns at fast_hot_low, but the x charge bench then reads -2.18 and -2.53 fC/V at fast and -2.03 and -2.20 fC/V at typical near vb, over the 2.1 fC/V budget, so it was not taken. The diode at L = 20 fed 1.25 times the current sits at 1.50 to 1.55 V and settles more slowly (1058 ns at fast_hot_low). The miss is listed in signoff/pending.
+A diode at L = 16 fed with 1.25 times the current (the four stack devices at W = 0.525) gives 1.43 to 1.45 V at the corners and settles in 706 to 784 ns there and in 956 ns at fast_hot_low, but the x charge bench then reads -2.18 and -2.53 fC/V at fast and -2.03 and -2.20 fC/V at typical near vb, over the 2.1 fC/V budget, so it was not taken. The diode at L = 20 fed 1.25 times the current sits at 1.50 to 1.55 V and settles more slowly (1058 ns at fast_hot_low). A MIM capacitor of 20 or 35 fF from on to vcasc, which kicks vcasc up at wake-up, made it slower still (1107 and 1147 ns at fast_hot_low, and slower at the corners), because the tail, with a time constant of about 145 ns after vcasc is within 50 mV, sets the time and the capacitor lengthens it. The miss is listed in signoff/pending with these three attempts.

@@ -145,6 +145,12 @@ The higher vcasc gives the mirror pair more drain voltage on the packet peak at 
 Each local slope is one 0.1 V step between two levels, whose readings scatter by about 0.1 fC, so a single slope is good to about 1 fC/V. The order of the four diode lengths holds beyond that at fast, but a diode at L = 16 fed 1.25 times the current, with vcasc within 30 mV of L = 20, read -2.18 and -2.53 fC/V at fast, so small moves of vcasc cannot be ranked by this bench.
 The vcasc diode is now L = 20.
 
+**vcasc settled in 1036 ns at the fast-hot-low crossing.**
+The longer vcasc diode (L = 20) has less transconductance on the same current, and at ff, 2.97 V and 85 C vcasc took 1036 ns to come within 1 mV after power-up, against 901 ns with L = 16 and the 1 us wake-up budget.
+The last 50 mV close with a time constant of about 145 ns, while the standing stack's internal nodes are still moving.
+Three attempts failed: L = 16 with 1.25 times the current (956 ns, but the charge into x at fast over its budget again), L = 20 with 1.25 times the current (1058 ns, vcasc 1.50 to 1.55 V), and a 20 or 35 fF kick capacitor from on to vcasc (1107 and 1147 ns).
+It stands in signoff/pending. The wake-up rows, which start 2 us and 1 us after release at the three corners, are met.
+
 **Exchange lost 2.4 % of the loop state with 2.1 pF buckets.**
 Doubling the buckets was expected to halve the first cut's loss, but the bucket bench still read an exchange gain of 0.977.
 Two exchanges in a row separate the loss from the offset of the switch charge, and the loss matches the parasitics that stay behind on x and r, about 48 fF against 2.1 pF.
