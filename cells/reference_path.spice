@@ -11,8 +11,8 @@ XHX vdd vss vref1 vref2 steer_x steer_x_b pre_b xfer xfer_b to_x reference_half
 * PRECHARGE AND TRANSFER PHASES
 XPRE vdd vss phi1 phi3 pre_b reference_nor
 XXFR vdd vss phi2 phi4 xfer_b reference_nor
-XMNi xfer xfer_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 ad=0.42 as=0.42 pd=2.6 ps=2.6
-XMPi xfer xfer_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.84 as=0.84 pd=4 ps=4
+XMNi xfer xfer_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 ad=0.42 as=0.42 pd=2.6 ps=2.6  $ drives both transfer NMOS gates, keeps the phase gap over 4 ns at fast
+XMPi xfer xfer_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.84 as=0.84 pd=4 ps=4  $ twice the NMOS
 Cw_pre pre_b vss 3f  $ estimate: wire to both halves
 Cw_xfer xfer vss 3f  $ estimate: wire to both halves
 Cw_xfer_b xfer_b vss 3f  $ estimate: wire to both halves
