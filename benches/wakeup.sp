@@ -25,7 +25,7 @@ Vsoc soc 0 pwl(0 0 {t_soc1} 0 {t_soc1+1n} {vdd_logic} {t_soc1+100n} {vdd_logic} 
 .ic v(xcol.x)=0 v(xcol.r)=0
 
 * The row is the difference of two single conversions, and under the column's charge tolerance each
-* carries about 0.5 mV of step-control error, so this deck runs at chgtol 1e-15 (about 3 times the CPU).
+* carries about 0.5 mV of step-control error, so this deck runs at chgtol 1e-15. Its runs are then the longest of CI.
 .option chgtol=1e-15
 
 .tran 1n {t_stop} 0 20n

@@ -1,7 +1,7 @@
 * STROBE TIME POINTS
 * Forced time points every 0.5 ns from 15 to 30 ns after each phi1 clock edge, across the strobe and the
 * comparator's regeneration at every corner. Under the column's tolerances and a 20 ns step limit the
-* comparator alone resolved 2 mV wrongly in half of its strobes, and with 1 ns points in every one at fast.
+* comparator alone resolved 2 mV wrongly in half of its strobes, and with 1 ns points in every 2 mV strobe at fast.
 * t_grid is the first start-of-conversion pulse. Every later conversion of the deck must start a whole
 * number of 400 ns cycles after it, so that one 400 ns grid serves them all.
 .param t_grid_edge={ceil(t_grid/100n)*100n}
