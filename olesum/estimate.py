@@ -157,6 +157,28 @@ def step_sizes(cycle_reads, fallback=None):
     return tuple(found)
 
 
+def drift(cycle_reads, feedback_range):
+    """Mean step of each half in volts of input, m_h / D_v x the feedback range, signed as the bucket moves."""
+    found = []
+    for index, (steps, decisions) in enumerate(half_steps(cycle_reads)):
+        fitted = fit_step(steps, decisions)
+        if fitted is None:
+            raise RecordError(f"half {index + 1} has no minority decision, so its drift can't be told from its signal")
+        mean_step, size = fitted
+        if size <= 0:
+            raise RecordError(f"half {index + 1} has a step of {size} V")
+        found.append(mean_step / size * feedback_range)
+    return tuple(found)
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign; the first of equal magnitudes."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise RecordError(f"no finite values to choose from: {values}")
+    return max(values, key=abs)
+
+
 def estimate(cycle_reads, fallback=None):
     """E = M + B_N / D_v2 + B_0 / D_v1: the count plus the bucket residue at the end of the conversion."""
     cycles = cycle_reads.cycles

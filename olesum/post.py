@@ -12,6 +12,7 @@ from . import estimate as est
 
 DECK = "run.sp"
 RECORD = "record.dat"
+INPUT_RANGE_V = 1.0   # V_RESET - V_IMAGE from 0.3 to 1.3 V levels
 
 
 def deck_parameters(path):
@@ -84,10 +85,27 @@ def mismatch(folder):
     full = est.estimate(runs[1], fallback=(zero.step_first, zero.step_second))
     zero_v = est.input_referred(zero.value, runs[0].cycles, span)
     full_v = est.input_referred(full.value, runs[1].cycles, span)
+    gain = (full_v - zero_v) / (vhigh - vlow)
     describe("zero_", zero, zero_v)
     describe("full_", full, full_v)
     show("offset_mv", 1e3 * zero_v)
-    show("gain", (full_v - zero_v) / (vhigh - vlow))
+    show("gain", gain)
+    headroom(runs[0], span / gain)
+
+
+def headroom(zero_run, feedback_range):
+    """Drift of the zero-input conversion against the room that the feedback range leaves above the input range."""
+    room = feedback_range - INPUT_RANGE_V
+    if not room > 0:
+        raise est.RecordError(f"a feedback range of {feedback_range:.4g} V leaves no room above the input range")
+    first, second = est.drift(zero_run, feedback_range)
+    worst = est.largest((first, second))
+    show("drift_first_v", first)
+    show("drift_second_v", second)
+    show("drift_v", worst)
+    show("range_v", feedback_range)
+    show("headroom_v", room)
+    show("drift_h", worst / room)
 
 
 def linearity(folder):

@@ -15,9 +15,11 @@ def loop(cycles, volts, span=1.2, step=0.057, drift=0.004, offset=0.0, start=0.0
     """Bucket reads B_0..B_N, decisions d_1..d_N and the state right after the exchange.
 
     The half difference of the signal per cycle is 2 step volts / span, so E is exactly N volts / span.
+    drift is the bucket step that every cycle adds whatever d: one value, or one for each half.
     """
     half = cycles // 2
-    signal = (-step * volts / span + drift, step * volts / span + drift)
+    first_drift, second_drift = drift if isinstance(drift, tuple) else (drift, drift)
+    signal = (-step * volts / span + first_drift, step * volts / span + second_drift)
     bucket, decisions, exchanged = [start], [], None
     for cycle in range(1, cycles + 1):
         state = bucket[-1]

@@ -210,3 +210,84 @@ def test_post_mismatch_gives_offset_and_gain(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["offset_mv"]) == pytest.approx(0.0, abs=1e-3)
     assert float(printed["gain"]) == pytest.approx(1.0, abs=1e-6)
+
+
+# DRIFT AND HEADROOM
+
+def mismatch_folder(folder, zero_options=None, full_volts=0.8):
+    zero, *_ = synthetic.record(32, 0.0, start_s=1e-6, **(zero_options or {}))
+    full, *_ = synthetic.record(32, full_volts, start_s=20e-6)
+    synthetic.write(folder / "record.dat", zero, full)
+    (folder / "run.sp").write_text("title\n.param cycles=32 vzero=0.8 vhigh=1.3 vlow=0.5 vref1=1.5 vref2=0.3\n")
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+
+
+@pytest.mark.parametrize("drift", [0.004, -0.0063])
+def test_drift_is_the_mean_step_in_volts_of_input(drift):
+    reads, *_ = convert(32, 0.0, drift=drift)
+    expected = drift / 0.057 * SPAN
+    assert est.drift(reads, SPAN) == pytest.approx((expected, expected), rel=1e-9)
+    assert est.drift(reads, 2 * SPAN)[0] == pytest.approx(2 * expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("values, worst", [((0.1, -0.3), -0.3), ((-0.3, 0.1), -0.3),
+                                           ((0.25, -0.05), 0.25), ((-0.05, 0.25), 0.25)])
+def test_largest_keeps_the_sign_in_either_order(values, worst):
+    assert est.largest(values) == worst
+
+
+def test_largest_of_nothing_or_nan_fails():
+    with pytest.raises(est.RecordError):
+        est.largest([])
+    with pytest.raises(est.RecordError):
+        est.largest([0.1, float("nan")])
+
+
+@pytest.mark.parametrize("drifts", [(0.002, -0.005), (-0.005, 0.002)])
+def test_post_prints_the_larger_half_drift_against_the_headroom(tmp_path, capsys, drifts):
+    mismatch_folder(tmp_path, {"drift": drifts})
+    post.main(["mismatch", str(tmp_path)])
+    printed = printed_figures(capsys)
+    # unequal halves leave an offset in the zero-input conversion, which moves the measured gain and range
+    feedback_range = printed["range_v"]
+    assert printed["drift_first_v"] == pytest.approx(drifts[0] / 0.057 * feedback_range, rel=1e-4)
+    assert printed["drift_second_v"] == pytest.approx(drifts[1] / 0.057 * feedback_range, rel=1e-4)
+    assert printed["drift_v"] == pytest.approx(-0.005 / 0.057 * feedback_range, rel=1e-4)
+    assert printed["headroom_v"] == pytest.approx(feedback_range - 1.0, abs=1e-5)
+    assert printed["drift_h"] == pytest.approx(printed["drift_v"] / printed["headroom_v"], rel=1e-4)
+
+
+def test_equal_half_drifts_leave_the_range_at_the_span(tmp_path, capsys):
+    mismatch_folder(tmp_path, {"drift": -0.005})
+    post.main(["mismatch", str(tmp_path)])
+    printed = printed_figures(capsys)
+    assert printed["range_v"] == pytest.approx(SPAN, rel=1e-5)
+    assert printed["headroom_v"] == pytest.approx(SPAN - 1.0, rel=1e-4)
+    assert printed["drift_h"] == pytest.approx(-0.005 / 0.057 * SPAN / (SPAN - 1.0), rel=1e-3)
+
+
+def test_feedback_range_follows_the_measured_gain(tmp_path, capsys):
+    # a column that reads 0.8 of every input has a feedback range of 1.5 V for the 1.2 V span
+    mismatch_folder(tmp_path, {"drift": 0.004}, full_volts=0.8 * 0.8)
+    post.main(["mismatch", str(tmp_path)])
+    printed = printed_figures(capsys)
+    assert printed["gain"] == pytest.approx(0.8, rel=1e-5)
+    assert printed["range_v"] == pytest.approx(1.5, rel=1e-5)
+    assert printed["drift_v"] == pytest.approx(0.004 / 0.057 * 1.5, rel=1e-4)
+    assert printed["drift_h"] == pytest.approx(0.004 / 0.057 * 1.5 / 0.5, rel=1e-3)
+
+
+def test_no_room_above_the_input_range_fails(tmp_path):
+    mismatch_folder(tmp_path, full_volts=0.8 * 1.25)
+    with pytest.raises(SystemExit, match="no room"):
+        post.main(["mismatch", str(tmp_path)])
+
+
+def test_zero_input_half_without_minority_has_no_drift():
+    reads, *_ = convert(32, 0.0, drift=0.09, start=0.2)
+    with pytest.raises(est.RecordError, match="no minority"):
+        est.drift(reads, SPAN)
