@@ -7,7 +7,7 @@ CONFIG := signoff/olesum.toml
 CORNER ?= typical
 export TMPDIR := /tmp
 
-.PHONY: all logic test cpu convert tight crossings clean
+.PHONY: all logic test cpu drift convert tight crossings clean
 
 all: logic
 
@@ -36,6 +36,9 @@ test: logic
 
 cpu:
 	$(PYTHON) scripts/bench_cpu.py build/signoff/olesum/spec
+
+drift:
+	$(PYTHON) -m olesum.drift build/signoff/olesum/spec/mismatch
 
 convert: logic
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
