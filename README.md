@@ -61,11 +61,11 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | `rtl/olesum_control.sv` | conversion control (phases, cycle count, swap, exchange, up/down count) |
 | `benches/` | ngspice decks for the locked benches; `benches/blocks/` holds one bench for each block, and `benches/common/` the column, control, sources and strobe time points that the decks share |
 | `olesum/` | the estimate: reads the bucket nodes and decisions of a run and prints the input-referred figures |
-| `scripts/` | synthesis of the control to sky130_fd_sc_hd and its transistor-level netlist |
+| `scripts/` | synthesis of the control to sky130_fd_sc_hd and its transistor-level netlist, and the charge-level loop model (`loop_model.py`) |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `benches/crossings.toml` | the sign-off configuration with the crossing corners added, run by `make crossings` and never by CI |
 | `tests/` | pytest cases of the estimate, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes, the block runs at the crossings of the specification's ranges and the numerical check |
+| `doc/` | the design review table, the design failure notes, the block runs at the crossings of the specification's ranges, the numerical check and the loop model's note on the mirror exchange |
 
 ## Blocks
 
