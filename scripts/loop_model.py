@@ -57,6 +57,8 @@ class Design:
     window: tuple = WINDOW_V
     start: float = START_V
     comparator_offset: float = 0.0
+    layout: str = "steered"         # reference: "steered" halves M and X, or "fixed" units X1 X2 Ma Mb
+    standing_exchanged: bool = False  # the PMOS standing sources exchanged with the mirror's pair
 
     @property
     def feedback_range(self):
@@ -75,6 +77,7 @@ class Conversion:
 
 
 BRANCHES = ("left", "right", "m", "x")
+FIXED_UNITS = ("x2", "mb")          # with "x" as X1 and "m" as Ma in the fixed layout
 
 
 def draw(count, seed=1, mirror_sigma=MIRROR_SIGMA, standing_sigma=STANDING_SIGMA_C,
@@ -84,13 +87,17 @@ def draw(count, seed=1, mirror_sigma=MIRROR_SIGMA, standing_sigma=STANDING_SIGMA
     standing = generator.normal(0.0, standing_sigma, count)
     threshold = {name: THRESHOLD_V + generator.normal(0.0, threshold_sigma, count) for name in BRANCHES}
     capacitor = {name: 1.0 + generator.normal(0.0, capacitor_sigma, count) for name in BRANCHES}
+    fixed = numpy.random.default_rng(seed + 1000)
+    for name in FIXED_UNITS:
+        threshold[name] = THRESHOLD_V + fixed.normal(0.0, threshold_sigma, count)
+        capacitor[name] = 1.0 + fixed.normal(0.0, capacitor_sigma, count)
     return Columns(mirror, standing, threshold, capacitor)
 
 
 def single(mirror_error=0.0, standing_net=0.0):
     return Columns(numpy.array([mirror_error], float), numpy.array([standing_net], float),
-                   {name: numpy.array([THRESHOLD_V]) for name in BRANCHES},
-                   {name: numpy.array([1.0]) for name in BRANCHES})
+                   {name: numpy.array([THRESHOLD_V]) for name in BRANCHES + FIXED_UNITS},
+                   {name: numpy.array([1.0]) for name in BRANCHES + FIXED_UNITS})
 
 
 def packet(units, gate, threshold):
@@ -186,7 +193,27 @@ class Sequence(Fixed):
         return orientation
 
 
-SCHEMES = {"none": Fixed, "plain": Plain, "pairs": Pairs, "held": PairsHeld, "classes": Classes, "sequence": Sequence}
+class ThueMorse(Fixed):
+    """o from the parity of the bits of cycle - 1, set on the clock edge that starts phi1. Every aligned
+    block of two cycles holds one of each orientation, so each half of any N = 2^n does too."""
+
+    def __init__(self, count, cycles):
+        super().__init__(count, cycles)
+        self.modulus = 2 * cycles
+
+    def choose(self, cycle, decision):
+        return numpy.full(self.count, -1 if bin((cycle - 1) % self.modulus).count("1") % 2 else 1)
+
+
+class ThueMorseHalves(ThueMorse):
+    """The same sequence started again in each half, so the bucket ripple that it leaves is the same in both."""
+
+    def __init__(self, count, cycles):
+        super().__init__(count, cycles)
+        self.modulus = cycles // 2
+
+
+SCHEMES = {"thue_morse": ThueMorse, "thue_morse_halves": ThueMorseHalves, "none": Fixed, "plain": Plain, "pairs": Pairs, "held": PairsHeld, "classes": Classes, "sequence": Sequence}
 
 
 # CONVERSION
@@ -198,7 +225,7 @@ def convert(columns, design, cycles, v_reset, v_image):
     threshold, units = columns.threshold, columns.capacitor
     chooser = SCHEMES[design.scheme](count, cycles)
     # fixed sequences switch at the cycle boundary, the others once d is registered
-    split = 0.0 if design.scheme in ("none", "sequence") else design.switch_fraction
+    split = 0.0 if design.scheme in ("none", "sequence", "thue_morse", "thue_morse_halves") else design.switch_fraction
 
     x = numpy.full(count, design.start)
     r = numpy.zeros(count)
@@ -229,8 +256,18 @@ def convert(columns, design, cycles, v_reset, v_image):
         first = cycle <= half
         left = packet(units["left"], v_image if first else v_reset, threshold["left"])
         right = packet(units["right"], v_reset if first else v_image, threshold["right"])
-        reference_m = packet(design.reference * units["m"], numpy.where(decision == 1, VREF1_V, VREF2_V), threshold["m"])
-        reference_x = packet(design.reference * units["x"], numpy.where(decision == 1, VREF2_V, VREF1_V), threshold["x"])
+        if design.layout == "fixed":
+            # X1 and X2 into x, VREF2 if d else VREF1 in phi2, VREF1 in phi4; Ma at VREF1 twice and Mb at
+            # VREF2 then VREF1 into mirror_in, whatever d
+            gate = numpy.where(decision == 1, VREF2_V, VREF1_V)
+            reference_x = sum(packet(design.reference * units[name], gate, threshold[name]) +
+                              packet(design.reference * units[name], VREF1_V, threshold[name]) for name in ("x", "x2"))
+            reference_m = (2 * packet(design.reference * units["m"], VREF1_V, threshold["m"]) +
+                           packet(design.reference * units["mb"], VREF2_V, threshold["mb"]) +
+                           packet(design.reference * units["mb"], VREF1_V, threshold["mb"]))
+        else:
+            reference_m = packet(design.reference * units["m"], numpy.where(decision == 1, VREF1_V, VREF2_V), threshold["m"])
+            reference_x = packet(design.reference * units["x"], numpy.where(decision == 1, VREF2_V, VREF1_V), threshold["x"])
 
         # mirror
         carried = left + reference_m
@@ -239,7 +276,8 @@ def convert(columns, design, cycles, v_reset, v_image):
         delivered = (1.0 - design.memory) * carried + design.memory * carried_before
         carried_before = carried
         standing = STANDING_C * ((1.0 - split) * gain + split * gain_before)
-        charge = right + reference_x + STANDING_C + columns.standing_net - gain * delivered - standing
+        standing_net = columns.standing_net * (o if design.standing_exchanged else 1)
+        charge = right + reference_x + STANDING_C + standing_net - gain * delivered - standing
 
         x = x + charge / BUCKET_F + design.leak * x
         if design.window is not None:
@@ -258,6 +296,10 @@ def step_true(columns, design, conversion):
     swing_m = packet(design.reference * columns.capacitor["m"], VREF2_V, columns.threshold["m"]) - \
         packet(design.reference * columns.capacitor["m"], VREF1_V, columns.threshold["m"])
     gain = 1.0 + columns.mirror_error * conversion.orientation[:, 1:].mean(axis=1)
+    if design.layout == "fixed":
+        swing_x2 = packet(design.reference * columns.capacitor["x2"], VREF2_V, columns.threshold["x2"]) - \
+            packet(design.reference * columns.capacitor["x2"], VREF1_V, columns.threshold["x2"])
+        return 0.5 * (swing_x + swing_x2) / BUCKET_F
     return 0.5 * (swing_x + gain * swing_m) / BUCKET_F
 
 
@@ -298,6 +340,22 @@ def extended(reads, orientation, fallback):
     return value - (residue[1] / step[1] - residue[0] / step[0])
 
 
+def oriented(reads, orientation, fallback):
+    """E with each half's step fitted to m_h + D_v (2d - 1) + e_h o, nothing removed from E."""
+    cycles, half = reads.cycles, reads.cycles // 2
+    steps, decisions, current = numpy.diff(reads.bucket), reads.decisions, orientation[1:]
+    step = []
+    for index, fitted in enumerate((slice(0, half - 1), slice(half + 1, cycles))):
+        sign = 2 * decisions[fitted] - 1
+        basis = numpy.column_stack([numpy.ones(len(sign)), sign, current[fitted]])
+        if numpy.linalg.matrix_rank(basis, tol=1e-9) < 3:
+            step.append(fallback[index])
+            continue
+        step.append(numpy.linalg.lstsq(basis, steps[fitted], rcond=None)[0][1])
+    count = reads.decisions[:half].sum() - reads.decisions[half:].sum()
+    return 2 * count + reads.bucket[-1] / step[1] + reads.bucket[0] / step[0]
+
+
 def estimates(columns, design, conversion, kind, fallback):
     """E of every column in counts of M, by the project's estimate, the extended one or the true step."""
     values = numpy.empty(columns.count)
@@ -308,6 +366,8 @@ def estimates(columns, design, conversion, kind, fallback):
             values[column] = project.estimate(reads, fallback[column]).value
         elif kind == "extended":
             values[column] = extended(reads, conversion.orientation[column], fallback[column])
+        elif kind == "oriented":
+            values[column] = oriented(reads, conversion.orientation[column], fallback[column])
         else:
             half = reads.cycles // 2
             count = reads.decisions[:half].sum() - reads.decisions[half:].sum()
@@ -498,11 +558,12 @@ def table_schemes(args):
     rows, detail = [], {}
     for scheme in args.schemes:
         for kind in args.estimates:
-            if scheme in ("none", "plain") and kind == "extended":
+            if scheme in ("none", "plain") and kind in ("extended", "oriented"):
                 continue
             for cycles in args.lengths:
                 design = Design(scheme=scheme, window=None, memory=args.memory, exchange_loss=args.exchange_loss,
-                                leak=args.leak, switch_fraction=args.switch_fraction)
+                                leak=args.leak, switch_fraction=args.switch_fraction, layout=args.layout,
+                                standing_exchanged=args.standing_exchanged, reference=args.reference)
                 found = evaluate(columns, design, cycles, kind)
                 offset = found["offset"] * 1e3
                 small = numpy.array([found["small"][level] for level in found["small"]]) * 1e3
@@ -512,7 +573,9 @@ def table_schemes(args):
                              f"{numpy.max(numpy.abs(small.mean(axis=1))):.3f}",
                              f"{found['inl'].max() * 1e3:.3f}", f"{numpy.sqrt(numpy.mean(found['inl'] ** 2)) * 1e3:.3f}",
                              f"{numpy.sqrt(numpy.mean(found['drift'] ** 2)):.3f}"])
-    terms = f"memory {args.memory}, exchange loss {args.exchange_loss}, G {args.leak}, switch at {args.switch_fraction} of the cycle"
+    terms = (f"memory {args.memory}, exchange loss {args.exchange_loss}, G {args.leak}, switch at {args.switch_fraction} "
+             f"of the cycle, {args.layout} reference at C_REF = {args.reference} C, standing sources "
+             f"{'exchanged' if args.standing_exchanged else 'fixed'}")
     print(f"{args.columns} columns (seed {args.seed}), k sigma {MIRROR_SIGMA * 100:.0f} % by orientation, {terms}\n")
     print(rst_table(header, rows))
 
@@ -533,13 +596,18 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--cycles", type=int, default=1024)
     parser.add_argument("--lengths", type=int, nargs="+", default=[32, 1024])
-    parser.add_argument("--schemes", nargs="+", default=["none", "plain", "pairs", "held", "classes", "sequence"])
-    parser.add_argument("--estimates", nargs="+", default=["project", "extended", "true"])
+    parser.add_argument("--schemes", nargs="+", default=["none", "plain", "pairs", "held", "classes", "sequence"],
+                        choices=sorted(SCHEMES))
+    parser.add_argument("--estimates", nargs="+", default=["project", "extended", "true"],
+                        choices=("project", "extended", "oriented", "true"))
     parser.add_argument("--memory", type=float, default=0.0)
     parser.add_argument("--exchange-loss", type=float, default=0.0)
     parser.add_argument("--leak", type=float, default=0.0)
     parser.add_argument("--switch-fraction", type=float, default=SWITCH_FRACTION)
     parser.add_argument("--levels", action="store_true", help="also print the error at each small input")
+    parser.add_argument("--layout", choices=("steered", "fixed"), default="steered")
+    parser.add_argument("--standing-exchanged", action="store_true")
+    parser.add_argument("--reference", type=float, default=1.0, help="C_REF / C")
     args = parser.parse_args()
     {"headroom": table_headroom, "plain": table_plain, "schemes": table_schemes}[args.table](args)
 
