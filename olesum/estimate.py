@@ -22,6 +22,7 @@ class Record:
     steer: numpy.ndarray
     x: numpy.ndarray
     r: numpy.ndarray
+    orient: numpy.ndarray = None  # the mirror's orientation, where the bench saves it
 
 
 @dataclasses.dataclass
@@ -32,6 +33,7 @@ class Reads:
     decisions: numpy.ndarray  # d_1 .. d_N
     exchanged: float        # B'_mid, just after the exchange
     start_s: float
+    orientation: numpy.ndarray = None  # o_1 .. o_N, +1 or -1
 
     @property
     def cycles(self):
@@ -57,20 +59,22 @@ class Estimate:
 
 
 def read_record(path):
-    """A wrdata file of time, phase1, steer, x and r (one scale column, or a time column before each)."""
+    """A wrdata file of time, phase1, steer, x, r and optionally orient (one scale column, or a time column
+    before each signal)."""
     try:
         table = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise RecordError(f"{path}: {error}") from None
-    if table.shape[1] == 8:
-        if not all(numpy.array_equal(table[:, 0], table[:, column]) for column in (2, 4, 6)):
+    if table.shape[1] in (8, 10):
+        times = range(2, table.shape[1], 2)
+        if not all(numpy.array_equal(table[:, 0], table[:, column]) for column in times):
             raise RecordError(f"{path}: the time columns differ")
-        table = table[:, [0, 1, 3, 5, 7]]
-    elif table.shape[1] != 5:
-        raise RecordError(f"{path}: {table.shape[1]} columns, expected time, phase1, steer, x and r")
+        table = table[:, [0] + list(range(1, table.shape[1], 2))]
+    elif table.shape[1] not in (5, 6):
+        raise RecordError(f"{path}: {table.shape[1]} columns, expected time, phase1, steer, x, r and maybe orient")
     if len(table) < 10 or not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) < 0):
         raise RecordError(f"{path}: too short, not finite or not in time order")
-    return Record(*(table[:, column] for column in range(5)))
+    return Record(*(table[:, column] for column in range(table.shape[1])))
 
 
 def rising_edges(time, signal):
@@ -118,34 +122,63 @@ def reads(record, edges):
         raise RecordError("steer never moves, so the decisions can't be read")
     decisions = (at(edges[1:-1] + DECISION_AFTER_EDGE_S, record.steer) > middle).astype(int)
     exchanged = float(at(numpy.array([edges[cycles // 2 + 1] + EXCHANGED_AFTER_EDGE_S]), bucket_node)[0])
-    return Reads(bucket, decisions, exchanged, float(edges[0]))
+    orientation = None
+    if record.orient is not None:
+        if numpy.max(record.orient) - numpy.min(record.orient) < 0.1:
+            raise RecordError("orient never moves, so the mirror was not exchanged")
+        level = 0.5 * (numpy.min(record.orient) + numpy.max(record.orient))
+        orientation = numpy.where(at(edges[1:-1] + DECISION_AFTER_EDGE_S, record.orient) > level, 1, -1)
+    return Reads(bucket, decisions, exchanged, float(edges[0]), orientation)
 
 
-def fit_step(steps, decisions):
-    """Least-squares fit of steps to m + D_v (2d - 1); None where one decision value is absent."""
+def fit_step(steps, decisions, orientation=None):
+    """Least-squares fit of steps to m + D_v (2d - 1), plus e o where the mirror's orientation o is known;
+    (m, D_v), or None where one decision value is absent."""
     steps, decisions = numpy.asarray(steps, float), numpy.asarray(decisions, int)
     if len(steps) != len(decisions) or len(steps) < 2:
         raise RecordError("fit needs one decision per step and at least two steps")
     if decisions.min() == decisions.max():
         return None
-    mean_one, mean_zero = steps[decisions == 1].mean(), steps[decisions == 0].mean()
-    return 0.5 * (mean_one + mean_zero), 0.5 * (mean_one - mean_zero)
+    if orientation is None:
+        mean_one, mean_zero = steps[decisions == 1].mean(), steps[decisions == 0].mean()
+        return 0.5 * (mean_one + mean_zero), 0.5 * (mean_one - mean_zero)
+    orientation = numpy.asarray(orientation, float)
+    if len(orientation) != len(steps):
+        raise RecordError("fit needs one orientation per step")
+    basis = numpy.column_stack([numpy.ones(len(steps)), 2 * decisions - 1, orientation])
+    if numpy.linalg.matrix_rank(basis) < 3:
+        raise RecordError("the orientation follows the decisions or stands still, so its term can't be fitted")
+    mean, size, _ = numpy.linalg.lstsq(basis, steps, rcond=None)[0]
+    return float(mean), float(size)
 
 
 def half_steps(cycle_reads):
-    """Steps and decisions of each half, leaving out the swap cycle N/2 and the exchange cycle N/2 + 1."""
+    """Steps, decisions and orientations of each half, leaving out the swap cycle N/2 and the exchange cycle
+    N/2 + 1. The orientation is None where the record has none."""
     half = cycle_reads.cycles // 2
     steps = numpy.diff(cycle_reads.bucket)
-    first = (steps[:half - 1], cycle_reads.decisions[:half - 1])
-    second = (steps[half + 1:], cycle_reads.decisions[half + 1:])
-    return first, second
+    orientation = cycle_reads.orientation
+    parts = []
+    for kept in (slice(0, half - 1), slice(half + 1, None)):
+        parts.append((steps[kept], cycle_reads.decisions[kept], None if orientation is None else orientation[kept]))
+    return tuple(parts)
+
+
+def check_orientation(cycle_reads):
+    """Each half must hold as many cycles of one orientation as of the other, or the mirror's error stays in E."""
+    if cycle_reads.orientation is None:
+        return
+    half = cycle_reads.cycles // 2
+    for index, part in enumerate((cycle_reads.orientation[:half], cycle_reads.orientation[half:])):
+        if int(part.sum()) != 0:
+            raise RecordError(f"half {index + 1} has an orientation sum of {int(part.sum())}, not 0")
 
 
 def step_sizes(cycle_reads, fallback=None):
     """(D_v1, D_v2). A half with no minority decision takes the fallback's value for that half."""
     found = []
-    for index, (steps, decisions) in enumerate(half_steps(cycle_reads)):
-        fitted = fit_step(steps, decisions)
+    for index, part in enumerate(half_steps(cycle_reads)):
+        fitted = fit_step(*part)
         if fitted is None:
             if fallback is None:
                 raise RecordError(f"half {index + 1} has no minority decision and no zero-input step was given")
@@ -160,8 +193,8 @@ def step_sizes(cycle_reads, fallback=None):
 def drift(cycle_reads, feedback_range):
     """Mean step of each half in volts of input, m_h / D_v x the feedback range, signed as the bucket moves."""
     found = []
-    for index, (steps, decisions) in enumerate(half_steps(cycle_reads)):
-        fitted = fit_step(steps, decisions)
+    for index, part in enumerate(half_steps(cycle_reads)):
+        fitted = fit_step(*part)
         if fitted is None:
             raise RecordError(f"half {index + 1} has no minority decision, so its drift can't be told from its signal")
         mean_step, size = fitted
@@ -185,6 +218,7 @@ def estimate(cycle_reads, fallback=None):
     if cycles < 4 or cycles % 2:
         raise RecordError(f"{cycles} cycles can't be split into halves")
     half = cycles // 2
+    check_orientation(cycle_reads)
     count = int(cycle_reads.decisions[:half].sum() - cycle_reads.decisions[half:].sum())
     first, second = step_sizes(cycle_reads, fallback)
     bucket = cycle_reads.bucket

@@ -379,7 +379,7 @@ def half_fit(conversion, column, fallback=None):
     """(m_h, D_v) of each half by the project's fit; m_h from the mean step where a half has one decision."""
     reads = conversion.reads(column)
     found = []
-    for index, (steps, decisions) in enumerate(project.half_steps(reads)):
+    for index, (steps, decisions, _) in enumerate(project.half_steps(reads)):
         fitted = project.fit_step(steps, decisions)
         if fitted is None:
             size = fallback[index]

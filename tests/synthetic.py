@@ -11,15 +11,23 @@ LEVEL_V = 0.8
 EXCHANGE_S = 4e-9
 
 
-def loop(cycles, volts, span=1.2, step=0.057, drift=0.004, offset=0.0, start=0.0003, exchange_ratio=1.0):
+def thue_morse(cycles):
+    """o_1..o_N of the mirror's exchange: +1 where the bits of cycle - 1 have even parity, else -1."""
+    return numpy.array([-1 if bin(cycle - 1).count("1") % 2 else 1 for cycle in range(1, cycles + 1)])
+
+
+def loop(cycles, volts, span=1.2, step=0.057, drift=0.004, offset=0.0, start=0.0003, exchange_ratio=1.0,
+         orientation_step=0.0):
     """Bucket reads B_0..B_N, decisions d_1..d_N and the state right after the exchange.
 
     The half difference of the signal per cycle is 2 step volts / span, so E is exactly N volts / span.
     drift is the bucket step that every cycle adds whatever d: one value, or one for each half.
+    orientation_step is the step that the mirror's orientation o adds as o times itself.
     """
     half = cycles // 2
     first_drift, second_drift = drift if isinstance(drift, tuple) else (drift, drift)
     signal = (-step * volts / span + first_drift, step * volts / span + second_drift)
+    orientation = thue_morse(cycles)
     bucket, decisions, exchanged = [start], [], None
     for cycle in range(1, cycles + 1):
         state = bucket[-1]
@@ -28,12 +36,14 @@ def loop(cycles, volts, span=1.2, step=0.057, drift=0.004, offset=0.0, start=0.0
             exchanged = state
         decision = int(state < offset)
         decisions.append(decision)
-        bucket.append(state + signal[cycle > half] + step * (2 * decision - 1))
+        bucket.append(state + signal[cycle > half] + step * (2 * decision - 1) +
+                      orientation_step * orientation[cycle - 1])
     return numpy.array(bucket), numpy.array(decisions), exchanged
 
 
-def record(cycles, volts, start_s=1e-6, points_per_phase=100, **options):
-    """A record of one conversion: phase1 request, steer, x and r, with the steps spread over phi2 and phi4."""
+def record(cycles, volts, start_s=1e-6, points_per_phase=100, oriented=False, **options):
+    """A record of one conversion: phase1 request, steer, x and r, with the steps spread over phi2 and phi4,
+    and orient from each phi1 edge where oriented."""
     bucket, decisions, exchanged = loop(cycles, volts, **options)
     half = cycles // 2
     total = cycles + 2
@@ -81,10 +91,16 @@ def record(cycles, volts, start_s=1e-6, points_per_phase=100, **options):
         state[position] = before + progress * change
     x = LEVEL_V + state / 2
     r = LEVEL_V - state / 2
-    return Record(time, phase1, steer, x, r), bucket, decisions, exchanged
+    orient = None
+    if oriented:
+        sequence = numpy.concatenate([[1], thue_morse(cycles), [1]])
+        orient = numpy.where((cycle >= 0) & (cycle <= cycles + 1),
+                             sequence[numpy.clip(cycle, 0, cycles + 1)], 1) * 0.5 * ANALOG_V + 0.5 * ANALOG_V
+    return Record(time, phase1, steer, x, r, orient), bucket, decisions, exchanged
 
 
 def write(path, *records):
     """Write records one after another in wrdata's single-scale form."""
-    table = numpy.vstack([numpy.column_stack([one.time, one.phase1, one.steer, one.x, one.r]) for one in records])
+    table = numpy.vstack([numpy.column_stack([one.time, one.phase1, one.steer, one.x, one.r] +
+                                             ([] if one.orient is None else [one.orient])) for one in records])
     numpy.savetxt(path, table)

@@ -291,3 +291,69 @@ def test_zero_input_half_without_minority_has_no_drift():
     reads, *_ = convert(32, 0.0, drift=0.09, start=0.2)
     with pytest.raises(est.RecordError, match="no minority"):
         est.drift(reads, SPAN)
+
+
+# MIRROR ORIENTATION
+
+def oriented_reads(cycles, volts, **options):
+    record, bucket, decisions, exchanged = synthetic.record(cycles, volts, oriented=True, **options)
+    (edges,) = est.conversions(record, cycles)
+    return record, est.reads(record, edges)
+
+
+@pytest.mark.parametrize("volts", [0.5, 0.137, -0.42, 0.0])
+def test_orientation_term_is_fitted_out(volts):
+    _, reads = oriented_reads(32, volts, orientation_step=0.009)
+    assert list(reads.orientation) == list(synthetic.thue_morse(32))
+    result = est.estimate(reads)
+    assert result.step_first == pytest.approx(0.057, rel=1e-9)
+    assert est.input_referred(result.value, 32, SPAN) == pytest.approx(volts, abs=1e-6)
+
+
+def test_orientation_term_biases_a_fit_without_it():
+    _, reads = oriented_reads(32, 0.137, orientation_step=0.009)
+    blind = dataclasses.replace(reads, orientation=None)
+    errors = [abs(step - 0.057) for step in est.step_sizes(blind)]
+    assert max(errors) > 0.002
+
+
+def test_drift_with_the_orientation_term():
+    _, reads = oriented_reads(32, 0.0, orientation_step=0.009, drift=-0.003)
+    assert est.drift(reads, SPAN) == pytest.approx((-0.003 / 0.057 * SPAN,) * 2, rel=1e-9)
+
+
+def test_unbalanced_orientation_fails():
+    _, reads = oriented_reads(32, 0.3, orientation_step=0.009)
+    flipped = reads.orientation.copy()
+    flipped[3] = -flipped[3]
+    with pytest.raises(est.RecordError, match="orientation sum"):
+        est.estimate(dataclasses.replace(reads, orientation=flipped))
+
+
+def test_orientation_that_follows_the_decisions_fails():
+    _, reads = oriented_reads(32, 0.0, orientation_step=0.009)
+    steps, decisions, _ = est.half_steps(reads)[0]
+    with pytest.raises(est.RecordError, match="can't be fitted"):
+        est.fit_step(steps, decisions, 2 * decisions - 1)
+
+
+def test_orient_that_never_moves_fails():
+    record, _ = oriented_reads(32, 0.3)
+    stuck = dataclasses.replace(record, orient=numpy.full_like(record.orient, 3.3))
+    (edges,) = est.conversions(stuck, 32)
+    with pytest.raises(est.RecordError, match="never moves"):
+        est.reads(stuck, edges)
+
+
+def test_oriented_record_round_trip_in_both_forms(tmp_path):
+    record, reads = oriented_reads(32, 0.2, orientation_step=0.009)
+    synthetic.write(tmp_path / "single.dat", record)
+    again = est.read_record(tmp_path / "single.dat")
+    assert numpy.allclose(again.orient, record.orient)
+    signals = [record.phase1, record.steer, record.x, record.r, record.orient]
+    numpy.savetxt(tmp_path / "pairs.dat", numpy.column_stack([column for signal in signals for column in (record.time, signal)]))
+    paired = est.read_record(tmp_path / "pairs.dat")
+    assert numpy.allclose(paired.orient, record.orient) and numpy.allclose(paired.x, record.x)
+    numpy.savetxt(tmp_path / "seven.dat", numpy.column_stack([record.time] + signals + [record.x]))
+    with pytest.raises(est.RecordError, match="7 columns"):
+        est.read_record(tmp_path / "seven.dat")
