@@ -224,3 +224,56 @@ The column that met the offset at every corner was rerun from its own configurat
      - serious
      - 1024-cycle conversions of 1.0 V on transistors at each corner and on the sample with the largest drift, each tracking, within 3 mV of its 128-cycle twin and within the convert row's limit.
      - Not built yet. Pending as product_mode.
+
+
+Review of the input-range change
+--------------------------------
+
+The change in the input range note (the mirror's pair and standing sources exchanged, four reference units with no decision-dependent charge through the mirror, the orientation sequence and the step fit with an orientation term) was reviewed before it was built by a fresh reviewer who read only the specification, the plan and that note. The reviewer worked the cases with small scripts and single-device runs on the kit's models, and ran none of the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The drift's mean (-0.076 / -0.066 / -0.095 V over the same 16 seeds at the three corners, about two standard errors from zero) is not in the loop model, and the exchange can't lower a drift common to both orientations. The change raises the reference charge through the mirror about threefold, and with it any common k error.
+     - serious
+     - The zero-input conversion without mismatch is run at the three corners before the change is taken. Its drift is the floor that the exchange leaves and must stay under about 0.03 V.
+     - The mismatch deck without samples at the three corners, in the input range note.
+   * - Five follower packets a cycle reach x instead of two, and each shrinks as V(x) rises (DIBL): at fast and 85 C a 2/1 follower gives -0.56 fC/V at a 0.3 V gate, so the followers alone could take 8e-4 of the 1e-3 budget of G.
+     - serious
+     - The followers stay 4/2 (L = 2 um). G is measured on the whole column by the x charge bench at the three corners before the change is taken.
+     - ``benches/blocks/x_charge.sp`` at the three corners.
+   * - PMOS cascodes with gates on vss and wells on their sources sit near 0.95 V at fast and give 2.3 to 2.9 fC/V into x at 0.94 V.
+     - serious
+     - The cascodes' and switches' wells go on VDD, which keeps their sources at 1.33 to 1.61 V and their share of G under 0.12 fC/V.
+     - The mirror's netlist, ``benches/blocks/mirror.sp`` and the x charge bench.
+   * - The plain Thue-Morse sequence over N toggles orient on the exchange edge at N = 32, 128 and 512, because the second half is the complement of the first. Any net charge of a toggle then counts on the wrong side of the exchange.
+     - serious
+     - Both halves run the same sequence, the Thue-Morse sequence of N/4 cycles followed by its mirror image. Each half is balanced, has as many rises as falls, and starts and ends low, so orient never toggles on cycle 1, the exchange or after cycle N. The control's own sequence was checked in Icarus at every N from 32 to 1024 (sums 0 and 0, toggles 10/10 up to 340/340).
+     - ``olesum.estimate`` fails a record whose half has a nonzero orientation sum.
+   * - Mb's gate changes on the edge that starts phi1, which is also the read point and, in cycle N/2 + 1, the exchange. Its n-well charge (about 9.6 fC) then lands in mirror_in while the exchange is under way.
+     - serious
+     - Mb's gate is at VREF2 during phi2 only (driven by phi2 and phi2_b), so both of its edges fall mid-cycle. A gate that moves with the transfer gate open leaves the packet where the follower cuts off.
+     - ``benches/blocks/reference_path.sp`` (the mirror's share the same for both decisions).
+   * - The product-mode bound D_v + \|m_h\| + 10 mV leaves no room for the orientation term, which can reach 11 to 13 mV on the sample with the largest drift.
+     - minor
+     - The bound adds \|e_h\|.
+     - The product-mode check.
+   * - Some figures of the note are wrong: the mirror carries about 168 fC more reference charge than the built column, not 60 fC, and 475 fC a cycle implies 0.38 uA of standing current.
+     - minor
+     - The note was corrected.
+     - The input range note.
+   * - The follower threshold part of the drift rises from 2 to 4.24 sigma of one follower, and a 1/0.5 follower (12.2 mV sigma) would take 52 mV of it.
+     - minor
+     - Every follower stays 4/2 (about 3.2 mV sigma).
+     - The range row.
+   * - CI time was not recomputed, and the first cut already used more CPU than 45 minutes on 8 cores.
+     - minor
+     - The per-bench CPU of the CI run is reported.
+     - The CPU table of each CI run.
+
+Checked and found sound in the review: the count and the feedback step, the cancellation of thresholds and VDD between the x and mirror units, the n-well charge of each unit within one read window, the balance of both halves at every N, mirror_in with three packets in phi2 (+4 mV), the excursion of x (0.82 V at fast and 1.04 V at slow), the switches' headroom with the wells on VDD, the step fit's conditioning wherever a minority decision exists (condition number at most 4 at N = 32), the exchange loss (+2 fF on x), and the packet power (3.0 to 5.8 uW). Not checked: the mirror's transient and settling, the charge per toggle, the systematic k and its effect on the gain, kickback on VREF1, the comparator, wake-up, the layout and the CPU.

@@ -45,14 +45,17 @@ its cause.
 devices. In one orientation the left device is the diode and the right one the output, in the other the
 reverse, so k is 1 + e in one and about 1 - e in the other. The two PMOS standing sources are exchanged the
 same way: each source feeds a switch node, four PMOS switches route the two switch nodes to two PMOS cascodes
-(gates on vss), and the cascodes drain into mirror_in and x. Over a half with as many cycles in each
+(gates on vss, wells on VDD), and the cascodes drain into mirror_in and x. With their wells on VDD the
+cascodes' sources sit well above 1 V, so their drains on x add almost nothing to G. Over a half with as many cycles in each
 orientation, the mismatch of both pairs leaves only a second-order error. No switch sits on x or mirror_in.
 
 **Orientation sequence.** The control sets ``orient`` on the clock edge that starts phi1, with the exchange,
-to the parity of the bits of (cycle - 1) (the Thue-Morse sequence). Each half of every N from 32 to 1024
-then holds equal counts of both orientations, whatever the decisions, and each cycle's charge from read to
-read passes in one orientation. The sequence has no period, so it never matches a decision pattern of the
-loop for long, and the step fit can tell its term from the decision's.
+so each cycle's charge from read to read passes in one orientation. Both halves run the same sequence: the
+Thue-Morse sequence of N/4 cycles followed by its mirror image. Each half of every N from 32 to 1024 then
+holds equal counts of both orientations whatever the decisions, as many rises as falls, and starts and ends
+low, so orient never toggles on cycle 1, on the exchange or after cycle N. The sequence has no short period,
+so it never matches a decision pattern of the loop for long, and the step fit can tell its term from the
+decision's.
 
 **Reference path.** An exchanged mirror only cancels its error when the charge that it carries is the same
 in every cycle. Today half M carries the decision: a VREF1 packet when d = 1 and a VREF2 packet when d = 0.
@@ -60,22 +63,27 @@ With the orientation and the decision correlated (as at zero input, where d alte
 difference picks up +-e, and the two halves add instead of cancelling. The reference path therefore becomes
 four units, each an input branch with its own follower and capacitor C:
 
-========  ===========  ===================  ======================  ============
+========  ===========  ===================  ======================  ====================
 Unit      Drain        Gate in phi2         Gate in phi4            Select
-========  ===========  ===================  ======================  ============
+========  ===========  ===================  ======================  ====================
 X1, X2    x            VREF2 if d, else     VREF1                   steer
                        VREF1
 Ma        mirror_in    VREF1                VREF1                   none
-Mb        mirror_in    VREF2                VREF1                   local, phi1 and phi2
-========  ===========  ===================  ======================  ============
+Mb        mirror_in    VREF2                VREF1                   phi2
+========  ===========  ===================  ======================  ====================
+
+Every unit precharges in phi1 and phi3 and transfers in phi2 and phi4. Mb's gate is at VREF2 during phi2
+only, so both of its edges fall mid-cycle, away from the bucket reads and the exchange.
 
 Per cycle, x gets 2 C (2 VDD - V_d - VREF1 - 2 Vth) from X1 and X2 and loses k C (4 VDD - 3 VREF1 - VREF2 -
 4 Vth) through the mirror from Ma and Mb. With k = 1 and matched devices this is +C (VREF1 - VREF2) for
 d = 1 and -C (VREF1 - VREF2) for d = 0, which is the feedback step of today's column. Thresholds and VDD
 cancel between X and M at every corner, so zero input still sits in the middle of the range. The phi4
 transfer at VREF1 brings every source node to the same state before each phi2, as the phi4 transfer at VREF2
-does today. The mirror now carries the left packet, 240 fC of fixed reference packets (VREF1 and VREF2
-packets in phi2, two VREF1 packets in phi4) and the standing current, none of it decision-dependent.
+does today. The mirror now carries the left packet, about 240 fC of fixed reference packets (VREF1 and
+VREF2 packets in phi2, two VREF1 packets in phi4) and the standing current (about 160 fC at 0.4 uA), none
+of it decision-dependent. That is about 170 fC a cycle more reference charge than the built column's mirror
+carries.
 
 **Count.** The signal step per cycle is (C_R + k C_L)(V_RESET - V_IMAGE) and the feedback 2 C (VREF1 -
 VREF2), so M = N (1 + k) / 2 (V_RESET - V_IMAGE) / (VREF1 - VREF2). k is the mirror's mean over the two
@@ -83,7 +91,7 @@ orientations, whose mismatch is second order, so the gain sigma drops. Its syste
 both orientations) now shows as (k - 1) / 2 of gain, where today's column cancels it.
 
 **Estimate.** The step of each cycle gains a term e o (o = +-1 by orientation), about k's mismatch times the
-475 fC that the mirror carries, so up to a sixth of D_v. It sums to zero over each half and leaves E alone,
+roughly 475 fC that the mirror carries, so up to a sixth of D_v. It sums to zero over each half and leaves E alone,
 but a step fit without it is biased by the orientation's chance correlation with the decisions. The
 conversion benches record ``orient`` beside steer, and the fit of each half becomes m_h + D_v (2d - 1) +
 e_h o.
@@ -95,8 +103,9 @@ the column is idle or asleep.
 What stays: the count's formula, the feedback step, the 0.2 V of headroom, the swap and the exchange, and
 every other block.
 
-Costs: two more reference units (two followers and 100 fF of MIM), about 60 fC more per cycle through the
-mirror, eight switches, two PMOS cascodes and a level shifter, and one more record column.
+Costs: two more reference units (two followers and 100 fF of MIM), about 170 fC more per cycle through the
+mirror, eight switches, two PMOS cascodes and a level shifter, and one more record column. The change was
+reviewed before it was built (Design review, Review of the input-range change).
 
 The change in the loop model
 ----------------------------
