@@ -29,6 +29,6 @@ meas tran x_max_v max v(xcol.x) from=3.63u to=55u
 meas tran mirror_in_min_v min v(xcol.xblocks.mirror_in) from=3.63u to=55u
 meas tran mirror_in_max_v max v(xcol.xblocks.mirror_in) from=3.63u to=55u
 set wr_singlescale
-wrdata record.dat v(req0) v(xcol.xblocks.steer) v(xcol.x) v(xcol.r)
+wrdata record.dat v(req0) v(xcol.xblocks.steer) v(xcol.x) v(xcol.r) v(xcol.xblocks.orient)
 .endc
 .end

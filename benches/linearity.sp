@@ -29,6 +29,6 @@ Vsoc soc 0 pulse(0 {vdd_logic} {t_first} 1n 1n 99n {t_pitch})
 run
 rusage all
 set wr_singlescale
-wrdata record.dat v(req0) v(xcol.xblocks.steer) v(xcol.x) v(xcol.r)
+wrdata record.dat v(req0) v(xcol.xblocks.steer) v(xcol.x) v(xcol.r) v(xcol.xblocks.orient)
 .endc
 .end

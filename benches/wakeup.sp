@@ -33,6 +33,6 @@ Vsoc soc 0 pwl(0 0 {t_soc1} 0 {t_soc1+1n} {vdd_logic} {t_soc1+100n} {vdd_logic} 
 run
 rusage all
 set wr_singlescale
-wrdata record.dat v(req0) v(xcol.xblocks.steer) v(xcol.x) v(xcol.r)
+wrdata record.dat v(req0) v(xcol.xblocks.steer) v(xcol.x) v(xcol.r) v(xcol.xblocks.orient)
 .endc
 .end

@@ -1,21 +1,26 @@
-.subckt reference_path vdd vss vref1 vref2 phi1 phi2 phi3 phi4 steer steer_b steer_x steer_x_b to_mirror to_x
+.subckt reference_path vdd vss vref1 vref2 phi1 phi2 phi3 phi4 phi2_b steer steer_b to_mirror to_x
 
-* Each half drains into one node only, so no drain node ever carries charge between x and mirror_in.
-* The decision picks which half samples VREF1 in its phi2 transfer. The other samples VREF2.
-* Both halves precharge again in phi3 and transfer again in phi4 with the gate at VREF2. That packet
-* brings every follower source node to the same state before the next phi2, whatever the decisions
-* before it. With one transfer a cycle, each step carried about 1 % of the previous decision's step.
-XHM vdd vss vref1 vref2 steer steer_b pre_b xfer xfer_b to_mirror reference_half
-XHX vdd vss vref1 vref2 steer_x steer_x_b pre_b xfer xfer_b to_x reference_half
+* The decision is carried by the two x units alone, so the mirror sees the same charge in every cycle and
+* its exchanged pair can cancel its own error. Ma and Mb take what X1 and X2 deliver on average, with the
+* same thresholds, VDD and n-well charge, so zero input stays in the middle of the range at every corner.
+* Every unit transfers again in phi4 with its gate at VREF1, which brings each follower source node to the
+* same state before the next phi2, whatever the decisions before it. Mb's gate is at VREF2 during phi2
+* only, so both of its edges fall mid-cycle, far from the bucket reads and the exchange. A gate that moves
+* with the transfer gate open costs nothing, because the packet is set where the follower cuts off.
+XX1 vdd vss vref1 vref2 steer_b steer pre_b xfer xfer_b to_x reference_half
+XX2 vdd vss vref1 vref2 steer_b steer pre_b xfer xfer_b to_x reference_half
+XMA vdd vss vref1 vref2 vdd vss pre_b xfer xfer_b to_mirror reference_half
+XMB vdd vss vref1 vref2 phi2_b phi2 pre_b xfer xfer_b to_mirror reference_half
 
 * PRECHARGE AND TRANSFER PHASES
 XPRE vdd vss phi1 phi3 pre_b reference_nor
 XXFR vdd vss phi2 phi4 xfer_b reference_nor
-XMNi xfer xfer_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=0.5 ad=0.42 as=0.42 pd=2.6 ps=2.6  $ drives both transfer NMOS gates, keeps the phase gap over 4 ns at fast
-XMPi xfer xfer_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5 ad=0.84 as=0.84 pd=4 ps=4  $ twice the NMOS
-Cw_pre pre_b vss 3f  $ estimate: wire to both halves
-Cw_xfer xfer vss 3f  $ estimate: wire to both halves
-Cw_xfer_b xfer_b vss 3f  $ estimate: wire to both halves
+XMNi xfer xfer_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=0.5 ad=0.84 as=0.84 pd=4 ps=4  $ drives four transfer NMOS gates, keeps the phase gap over 4 ns at fast
+XMPi xfer xfer_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=0.5 ad=1.68 as=1.68 pd=6.8 ps=6.8  $ twice the NMOS
+Cw_pre pre_b vss 5f  $ estimate: wire to four units
+Cw_xfer xfer vss 5f  $ estimate: wire to four units
+Cw_xfer_b xfer_b vss 5f  $ estimate: wire to four units
+
 .ends reference_path
 
 * PHASE GATE
@@ -26,10 +31,9 @@ XMPa stack a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.72 as=0.72 pd
 XMPb out b stack vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.72 as=0.72 pd=3.6 ps=3.6
 .ends reference_nor
 
-* ONE HALF
-* select rises in phi1 and falls in phi3, so the follower gate has settled 50 ns before the transfer gate
-* opens and stays put until 50 ns after it closes. The gate rests at VREF2, and the n-well charge of a
-* VREF1 packet leaves into the same drain when the gate returns, before the phi4 transfer.
+* ONE UNIT
+* select high puts the follower gate on vref1 through a transmission gate, select_b high on vref2 through
+* an NMOS.
 .subckt reference_half vdd vss vref1 vref2 select select_b pre_b xfer xfer_b drain
 
 * GATE SAMPLING

@@ -10,8 +10,8 @@ module olesum_control (
     output logic [3:0]  phase_req,
     output logic        swap,
     output logic        exchange,
-    output logic        steer,         // 1: the mirror half of the reference samples VREF1
-    output logic        steer_x,       // 1: the x half of the reference samples VREF1
+    output logic        steer,         // 1: the x units of the reference sample VREF2
+    output logic        orient,        // orientation of the mirror's exchanged pairs
     output logic        bucket_reset,
     output logic        analog_on,
     output logic [10:0] count,
@@ -53,6 +53,22 @@ module olesum_control (
     wire counting    = (cycle != 11'd0) && !final_cycle;
     wire second_half = (cycle > half);
 
+    // ORIENTATION SEQUENCE
+    // Both halves run the same sequence: the Thue-Morse sequence of N/4 cycles followed by its mirror
+    // image. Each half then holds as many cycles of one orientation as of the other, as many rises as
+    // falls, and starts and ends low, so orient never toggles on cycle 1, on the exchange or after cycle N.
+    // The parity of an index within the half gives it where log2(N/2) is even; where it is odd, the
+    // parity of the index within the quarter does.
+    logic [9:0] half_mask;
+    logic [9:0] sequence_mask;
+    logic       next_orient;
+
+    always_comb begin
+        half_mask     = half[9:0] - 10'd1;
+        sequence_mask = (^half_mask) ? (half_mask >> 1) : half_mask;
+        next_orient   = ^(cycle[9:0] & sequence_mask);
+    end
+
     always_ff @(posedge gated_clk or posedge pd) begin
         if (pd) begin
             active       <= 1'b0;
@@ -62,9 +78,11 @@ module olesum_control (
             done         <= 1'b0;
             bucket_reset <= 1'b0;
             phase_req    <= 4'b0000;
+            orient       <= 1'b0;
         end else if (!active) begin
             bucket_reset <= 1'b1;
             phase_req    <= 4'b0000;
+            orient       <= 1'b0;
             if (soc) begin
                 active    <= 1'b1;
                 phase     <= 2'd0;
@@ -78,12 +96,14 @@ module olesum_control (
             done         <= 1'b1;
             bucket_reset <= 1'b1;
             phase_req    <= 4'b0000;
+            orient       <= 1'b0;
         end else begin
             phase <= phase + 2'd1;
             if (last_phase) begin
                 cycle        <= cycle + 11'd1;
                 bucket_reset <= 1'b0;
                 phase_req    <= 4'b0001;
+                orient       <= (cycle < cycles) && next_orient;
                 if (cycle == half)
                     exchange <= 1'b1;
             end else begin
@@ -93,17 +113,15 @@ module olesum_control (
     end
 
     // DECISION, STEER, SWAP AND COUNT
-    // These move on the falling edge. The selects rise in phi1 and fall in phi3, so the reference gates
-    // settle before the phi2 transfer and return after it. The swap waits for the phi2 transfer gates to close.
+    // These move on the falling edge. steer rises in phi1 and falls in phi3, so the reference gates settle
+    // before the phi2 transfer and return after it. The swap waits for the phi2 transfer gates to close.
     always_ff @(negedge gated_clk or posedge pd) begin
         if (pd) begin
-            steer   <= 1'b0;
-            steer_x <= 1'b0;
-            swap    <= 1'b0;
-            count   <= 11'd0;
+            steer <= 1'b0;
+            swap  <= 1'b0;
+            count <= 11'd0;
         end else if (active && phase == 2'd0 && !final_cycle) begin
-            steer   <= counting && decision;
-            steer_x <= !(counting && decision);
+            steer <= counting && decision;
             if (!counting) begin
                 swap  <= 1'b0;
                 count <= 11'd0;
@@ -111,8 +129,7 @@ module olesum_control (
                 count <= second_half ? count - 11'd1 : count + 11'd1;
             end
         end else if (active && phase == 2'd2) begin
-            steer   <= 1'b0;
-            steer_x <= 1'b0;
+            steer <= 1'b0;
             if (cycle == half)
                 swap <= 1'b1;
         end

@@ -13,8 +13,8 @@ Vreq4 req4_l 0 pulse(0 {vdd_logic} 300.5n 1n 1n 99n 400n)
 
 * STEER
 * Three lead-in cycles of d = 1, then one period of the de Bruijn sequence 0000100110101111, in which
-* every pair of successive decisions occurs four times. steer is d and steer_x is not d, each from 50 ns
-* into phi1 to 50 ns into phi3 and low otherwise.
+* every pair of successive decisions occurs four times. steer is d from 50 ns into phi1 to 50 ns into
+* phi3 and low otherwise.
 Vsteer steer_l 0 pwl(
 + 0 0 50n 0 51n {vdd_logic} 250n {vdd_logic} 251n 0 450n 0 451n {vdd_logic} 650n {vdd_logic} 651n 0
 + 850n 0 851n {vdd_logic} 1050n {vdd_logic} 1051n 0
@@ -26,15 +26,6 @@ Vsteer steer_l 0 pwl(
 + 6450n 0 6451n {vdd_logic} 6650n {vdd_logic} 6651n 0
 + 6850n 0 6851n {vdd_logic} 7050n {vdd_logic} 7051n 0
 + 7250n 0 7251n {vdd_logic} 7450n {vdd_logic} 7451n 0)
-Vsteer_x steer_x_l 0 pwl(
-+ 0 0 1250n 0 1251n {vdd_logic} 1450n {vdd_logic} 1451n 0
-+ 1650n 0 1651n {vdd_logic} 1850n {vdd_logic} 1851n 0
-+ 2050n 0 2051n {vdd_logic} 2250n {vdd_logic} 2251n 0
-+ 2450n 0 2451n {vdd_logic} 2650n {vdd_logic} 2651n 0
-+ 3250n 0 3251n {vdd_logic} 3450n {vdd_logic} 3451n 0
-+ 3650n 0 3651n {vdd_logic} 3850n {vdd_logic} 3851n 0
-+ 4850n 0 4851n {vdd_logic} 5050n {vdd_logic} 5051n 0
-+ 5650n 0 5651n {vdd_logic} 5850n {vdd_logic} 5851n 0)
 
 * CLOCK PATH
 XUR1 vdd vdd_logic vss req1_l req1 req1_b level_up
@@ -42,12 +33,9 @@ XUR2 vdd vdd_logic vss req2_l req2 req2_b level_up
 XUR3 vdd vdd_logic vss req3_l req3 req3_b level_up
 XUR4 vdd vdd_logic vss req4_l req4 req4_b level_up
 XUST vdd vdd_logic vss steer_l steer steer_b level_up
-XUSX vdd vdd_logic vss steer_x_l steer_x steer_x_b level_up
 XPH vdd vss req1 req2 req3 req4 phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b strobe nonoverlap
 Cw_steer steer 0 5f  $ estimate: wire
 Cw_steer_b steer_b 0 5f  $ estimate: wire
-Cw_steer_x steer_x 0 5f  $ estimate: wire
-Cw_steer_x_b steer_x_b 0 5f  $ estimate: wire
 Cstrobe strobe 0 20f  $ estimate: comparator clock devices and wire
 
 * REFERENCES
@@ -68,7 +56,7 @@ Cpixel_mid gate_mid 0 1p
 Cpixel_high gate_high 0 1p
 
 * BLOCKS
-XREF vdd vss vref1 vref2 phi1 phi2 phi3 phi4 steer steer_b steer_x steer_x_b to_mirror to_x reference_path
+XREF vdd vss vref1 vref2 phi1 phi2 phi3 phi4 phi2_b steer steer_b to_mirror to_x reference_path
 XLOW vdd vss gate_low drain_low phi1_b phi2 phi2_b input_branch
 XMID vdd vss gate_mid drain_mid phi1_b phi2 phi2_b input_branch
 XHIGH vdd vss gate_high drain_high phi1_b phi2 phi2_b input_branch

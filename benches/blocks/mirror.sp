@@ -13,6 +13,12 @@ ronb onb_src on_b 2k
 xbias vdd 0 on on_b vbp vcasc vb bias
 cvb vb 0 2.1p $ estimate: both buckets in reset
 
+* ORIENTATION
+* Held for the whole run. The pair and the standing sources swap roles between orientation 1 and 0.
+.param orientation=1
+Vorient orient 0 {orientation * vdd}
+Vorient_b orient_b 0 {(1 - orientation) * vdd}
+
 * PACKETS
 * A follower discharge has a fast start and a 1/t tail. This one is 1/(t + 2 ns) - 1/(42 ns), which
 * ends at 40 ns and has 96 % of its charge in by 30 ns. 120 fC arrives at 2 us and 30 fC at 2.4 us.
@@ -26,7 +32,7 @@ vpacket packet in 0
 
 * DEVICE UNDER TEST
 * The source on out stands for the bucket at mid-range and meters its charge.
-xmirror vdd 0 in out vcasc vbp mirror
+xmirror vdd 0 in out vcasc vbp orient orient_b mirror
 vout out 0 0.8
 cin in 0 15f $ estimate: drains of the left branch and the reference path
 
@@ -35,7 +41,7 @@ cin in 0 15f $ estimate: drains of the left branch and the reference path
 * (0.45 V slow, 0.35 V fast).
 xbias45 vdd 0 on on_b vbp45 vcasc45 vb45 bias
 cvb45 vb45 0 2.1p $ estimate: as cvb
-xlow45 vdd 0 in45 out45 vcasc45 vbp45 mirror
+xlow45 vdd 0 in45 out45 vcasc45 vbp45 orient orient_b mirror
 vout45 out45 0 0.45
 cin45 in45 0 15f $ estimate: as cin
 vpacket45 packet45 in45 0
@@ -44,7 +50,7 @@ ipacket45 0 packet45 pwl(0 0 2000n 0u 2001n 19.74u 2002n 14.43u 2003n 11.24u 200
 + 2030n 0.4746u 2035n 0.2052u 2040n 0u)
 xbias35 vdd 0 on on_b vbp35 vcasc35 vb35 bias
 cvb35 vb35 0 2.1p $ estimate: as cvb
-xlow35 vdd 0 in35 out35 vcasc35 vbp35 mirror
+xlow35 vdd 0 in35 out35 vcasc35 vbp35 orient orient_b mirror
 vout35 out35 0 0.35
 cin35 in35 0 15f $ estimate: as cin
 vpacket35 packet35 in35 0
