@@ -67,7 +67,7 @@ build/tight/%_tight/spec/values.csv: logic
 # Every block bench at the standard corners and at the crossings of the specification's ranges, outside CI.
 CROSSINGS_OUT ?= build/crossings
 CORNERS_ALL := typical slow fast slow_cold fast_hot_low slow_low_rc fast_high_rc
-BLOCK_BENCHES := input_branch reference_path path_swap mirror bucket bias \
+BLOCK_BENCHES := input_branch reference_path path_swap mirror mirror_settling drift_split bucket bias \
                  comparator comparator_steps nonoverlap level_up level_down
 comma := ,
 empty :=
