@@ -7,7 +7,7 @@ CONFIG := signoff/olesum.toml
 CORNER ?= typical
 export TMPDIR := /tmp
 
-.PHONY: all logic test cpu convert tight crossings clean
+.PHONY: all logic test cpu convert tight crossings product clean
 
 all: logic
 
@@ -83,6 +83,16 @@ crossings: logic
 	tabled=$$?; \
 	cat $(CROSSINGS_OUT)/table.md; \
 	test $$simulated = 0 -a $$tabled = 0
+
+# PRODUCT MODE
+# 1024-cycle conversions of 1.0 V and their 128-cycle twins at typical, slow and fast and on the fast mismatch
+# sample with the largest drift, outside CI. MISMATCH_RUN holds the fast_sample_K folders of a fast mismatch run
+# (signoff sim $(CONFIG) mismatch --corner fast --samples 16). About an hour with 4 runs at once.
+MISMATCH_RUN ?= build/signoff/olesum.sim.mismatch/spec/mismatch
+PRODUCT_OUT ?= build/product
+
+product: logic
+	$(PYTHON) scripts/product.py --mismatch-run $(MISMATCH_RUN) --out $(PRODUCT_OUT) --jobs 4
 
 clean:
 	rm -rf build

@@ -141,6 +141,37 @@ def half_steps(cycle_reads):
     return first, second
 
 
+@dataclasses.dataclass
+class Half:
+    """Decisions and bucket reads of one half against the bar D_v + |m_h| + margin that a tracking loop keeps."""
+
+    ones: int
+    zeros: int
+    largest: float          # largest |B| read in the half (V)
+    fitted: tuple           # (m_h, D_v) from fit_step, or None
+    margin: float
+
+    @property
+    def bar(self):
+        return None if self.fitted is None else self.fitted[1] + abs(self.fitted[0]) + self.margin
+
+    @property
+    def tracks(self):
+        return self.bar is not None and self.largest <= self.bar
+
+
+def halves(cycle_reads, margin):
+    """(first, second) Half. The first half holds B_0 .. B_mid, the second the reads after the exchange."""
+    half = cycle_reads.cycles // 2
+    reads = (cycle_reads.bucket[:half + 1], cycle_reads.bucket[half + 1:])
+    decisions = (cycle_reads.decisions[:half], cycle_reads.decisions[half:])
+    found = []
+    for (steps, fitted), bucket, chosen in zip(half_steps(cycle_reads), reads, decisions):
+        ones = int(chosen.sum())
+        found.append(Half(ones, len(chosen) - ones, float(numpy.max(numpy.abs(bucket))), fit_step(steps, fitted), margin))
+    return tuple(found)
+
+
 def step_sizes(cycle_reads, fallback=None):
     """(D_v1, D_v2). A half with no minority decision takes the fallback's value for that half."""
     found = []

@@ -13,6 +13,7 @@ from . import estimate as est
 DECK = "run.sp"
 RECORD = "record.dat"
 INPUT_RANGE_V = 1.0   # V_RESET - V_IMAGE from 0.3 to 1.3 V levels
+TRACKING_MARGIN_V = 10e-3  # above D_v + |m_h|
 
 
 def deck_parameters(path):
@@ -129,7 +130,52 @@ def wakeup(folder):
     show("error_1us_mv", abs(after_1us - settled) * 1e3)
 
 
-BENCHES = {"convert": convert, "mismatch": mismatch, "linearity": linearity, "wakeup": wakeup}
+def product(folder):
+    parameters = deck_parameters(folder / DECK)
+    cycles = int(need(parameters, "cycles")[0])
+    vreset, vimage = need(parameters, "vreset", "vimage")
+    span = parameters.get("vref1", 1.5) - parameters.get("vref2", 0.3)
+    record = est.read_record(folder / RECORD)
+    found = est.conversions(record, cycles)
+    if len(found) != 1:
+        raise est.RecordError(f"expected one conversion, the record holds {len(found)}")
+    edges = found[0]
+    run = est.reads(record, edges)
+    during = (record.time >= edges[0]) & (record.time <= edges[-1])
+
+    # TRACKING
+    show("cycles", cycles)
+    halves = est.halves(run, TRACKING_MARGIN_V)
+    for index, (name, half) in enumerate(zip(("first", "second"), halves), 1):
+        show(f"ones_{name}", half.ones)
+        show(f"zeros_{name}", half.zeros)
+        show(f"bucket_max_{name}_mv", 1e3 * half.largest)
+        if half.fitted is None:
+            print(f"note: half {index} takes one decision on every fitted cycle ({half.ones} ones, {half.zeros} zeros "
+                  "over the half), so it has no step to fit and does not track")
+        else:
+            show(f"mean_{name}_mv", 1e3 * half.fitted[0])
+            show(f"bar_{name}_mv", 1e3 * half.bar)
+        show(f"tracks_{name}", int(half.tracks))
+    show("bucket_max_mv", 1e3 * max(half.largest for half in halves))
+    show("x_min_v", record.x[during].min())
+    show("x_max_v", record.x[during].max())
+    show("tracks", int(all(half.tracks for half in halves)))
+
+    # ESTIMATE
+    # A half without a fit takes the other half's D_v. Both come from the same reference path, and the
+    # estimate of an overloaded half is wrong in any case.
+    fitted = [half.fitted[1] for half in halves if half.fitted is not None]
+    if not fitted:
+        raise est.RecordError("neither half has a minority decision, so no D_v can be fitted and there is no estimate")
+    fallback = (fitted[0], fitted[0]) if len(fitted) == 1 else None
+    result = est.estimate(run, fallback)
+    volts = est.input_referred(result.value, cycles, span)
+    describe("", result, volts)
+    show("error_mv", abs(volts - (vreset - vimage)) * 1e3)
+
+
+BENCHES = {"convert": convert, "mismatch": mismatch, "linearity": linearity, "wakeup": wakeup, "product": product}
 
 
 def main(argv):

@@ -46,6 +46,7 @@ On a machine of the project's kind (the chip image, with ngspice, Icarus, Yosys,
 make convert      # one 128-cycle conversion at the typical corner: prints count, estimate and error
 make -j3 tight    # typical mismatch and linearity under the column's and under tight tolerances, outside CI (about 2.5 h)
 make crossings    # the block benches at the standard corners and at the crossings of the ranges, outside CI
+make product MISMATCH_RUN=...   # 1024-cycle conversions at the corners and on the largest-drift fast sample, outside CI
 bash .ci/run      # installs what is missing, builds the logic, runs the tests and signoff
 ```
 
@@ -65,7 +66,7 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `benches/crossings.toml` | the sign-off configuration with the crossing corners added, run by `make crossings` and never by CI |
 | `tests/` | pytest cases of the estimate, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes, the block runs at the crossings of the specification's ranges and the numerical check |
+| `doc/` | the design review table, the design failure notes, the block runs at the crossings of the specification's ranges, the numerical check and the product-mode runs |
 
 ## Blocks
 
