@@ -87,7 +87,7 @@ crossings: logic
 # PRODUCT MODE
 # 1024-cycle conversions of 1.0 V and their 128-cycle twins at typical, slow and fast and on the fast mismatch
 # sample with the largest drift, outside CI. MISMATCH_RUN holds the fast_sample_K folders of a fast mismatch run
-# (signoff sim $(CONFIG) mismatch --corner fast --samples 16). About an hour with 4 runs at once.
+# (signoff sim $(CONFIG) mismatch --corner fast --samples 16). About 35 minutes with 4 runs at once.
 MISMATCH_RUN ?= build/signoff/olesum.sim.mismatch/spec/mismatch
 PRODUCT_OUT ?= build/product
 

@@ -223,4 +223,4 @@ The column that met the offset at every corner was rerun from its own configurat
    * - The product mode has never run on transistors. A 1024-cycle conversion that overloads in its first half still lands within the 15 mV of the convert row.
      - serious
      - 1024-cycle conversions of 1.0 V on transistors at each corner and on the sample with the largest drift, each tracking, within 3 mV of its 128-cycle twin and within the convert row's limit.
-     - Not built yet. Pending as product_mode.
+     - ``make product``, run once (product-mode note). Met at typical and slow. At fast the strobe time points end before the register's edge and the latch loses decisions in the simulation, and the largest-drift sample overloads. Pending as product_mode.

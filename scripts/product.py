@@ -51,16 +51,13 @@ def largest_drift(mismatch_run):
 
 
 def logical_lines(text):
-    """Lines with their + continuations joined, as (first physical line, joined text, physical count)."""
-    physical = text.split("\n")
-    found, index = [], 0
-    while index < len(physical):
-        start, joined = index, physical[index]
-        index += 1
-        while index < len(physical) and physical[index].startswith("+"):
-            joined += " " + physical[index][1:].strip()
-            index += 1
-        found.append((start, joined, index - start))
+    """Deck lines with their + continuations joined."""
+    found = []
+    for line in text.split("\n"):
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line)
     return found
 
 
@@ -68,7 +65,7 @@ def product_lines(cycles, deck_text=None):
     """The product deck's parameter lines (cycles set) and its conversion sources by lower-case name."""
     text = deck_text if deck_text is not None else DECK.read_text()
     parameters, sources = [], {}
-    for _, line, _ in logical_lines(text):
+    for line in logical_lines(text):
         if line.lower().startswith(".param"):
             parameters.append(re.sub(r"(?i)(?<=\s)cycles=\S+", f"cycles={cycles}", line))
         elif re.match(r"(?i)v(n[0-3]|pix_reset|pix_image|soc)\s", line):
@@ -85,12 +82,12 @@ def sample_deck(run_text, cycles, deck_text=None):
     """
     parameters, sources = product_lines(cycles, deck_text)
     lines = logical_lines(run_text)
-    own = [index for index, (_, line, _) in enumerate(lines)
+    own = [index for index, line in enumerate(lines)
            if re.match(r"(?i)\.param\s", line) and re.search(r"(?i)(?<!\w)(cycles|t_stop)\s*=", line)]
     if not own:
         raise ProductError("the sample's deck has no .param line with cycles or t_stop")
     named = {}
-    for index, (_, line, _) in enumerate(lines):
+    for index, line in enumerate(lines):
         name = line.split()[0].lower() if line.split() else ""
         if name in sources:
             if name in named:
@@ -99,7 +96,7 @@ def sample_deck(run_text, cycles, deck_text=None):
     if missing := sorted(set(sources) - set(named)):
         raise ProductError(f"the sample's deck has no {', '.join(missing)}")
     result = []
-    for index, (_, line, _) in enumerate(lines):
+    for index, line in enumerate(lines):
         if index == own[0]:
             result.extend(parameters)
         elif index in own:
@@ -119,6 +116,8 @@ def prepare(sample, spiceinit, folder, text):
     (folder / "run.sp").write_text(text)
     shutil.copy(sample / "cells.spice", folder / "cells.spice")
     shutil.copy(spiceinit, folder / ".spiceinit")
+
+    # The logic link points at this checkout's build. The unchanged rerun shows that it decides as the sample's did.
     for name in re.findall(r'sim_args\s*=\s*\[\s*"\./(\w+)"', text):
         (folder / name).symlink_to(LOGIC)
 
