@@ -26,6 +26,6 @@ Vsoc soc 0 pwl(0 0 {t_soc} 0 {t_soc+1n} {vdd_logic} {t_soc+100n} {vdd_logic} {t_
 run
 rusage all
 set wr_singlescale
-wrdata record.dat v(req0) v(xcol.xblocks.steer) v(xcol.x) v(xcol.r)
+wrdata record.dat v(req0) v(xcol.xblocks.steer) v(xcol.x) v(xcol.r) v(xcol.xblocks.orient)
 .endc
 .end

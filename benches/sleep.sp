@@ -19,7 +19,7 @@ Vn0 n0 0 {vdd_logic}
 Vpd pd 0 {vdd_logic}
 Vsoc soc 0 0
 Xcontrol vdd_logic 0 clk pd soc n3 n2 n1 n0 decision
-+ req4_l req3_l req2_l req1_l swap_l exchange_l steer_l orient_l reset_l on_l
++ req4_l req3_l req2_l req1_l swap_l exchange_l steer_l orient_l select_m_l reset_l on_l
 + count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done olesum_control
 Cdone done 0 2f
 

@@ -1,7 +1,7 @@
 .subckt column vdd vdd_logic vss v_reset v_image vref1 vref2
-+ req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l reset_l on_l decision
++ req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l select_m_l reset_l on_l decision
 Xblocks vdd vdd_logic vss v_reset v_image vref1 vref2
-+ req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l reset_l on_l decision
++ req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l select_m_l reset_l on_l decision
 + x x x x x r column_blocks
 
 * ROUTING OF THE BUCKET NODES
@@ -11,7 +11,7 @@ Cw_r r vss 4f  $ estimate: r from the buckets to the comparator
 
 * Each block reaches x through its own port, so that a bench can meter them one by one.
 .subckt column_blocks vdd vdd_logic vss v_reset v_image vref1 vref2
-+ req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l reset_l on_l decision
++ req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l select_m_l reset_l on_l decision
 + x_mirror x_branch x_reference x_comparator x_bucket r
 
 * LEVEL SHIFTERS UP
@@ -23,6 +23,7 @@ XUSW vdd vdd_logic vss swap_l swap swap_b level_up
 XUEX vdd vdd_logic vss exchange_l exchange exchange_b level_up
 XUST vdd vdd_logic vss steer_l steer steer_b level_up
 XUOR vdd vdd_logic vss orient_l orient orient_b level_up
+XUSM vdd vdd_logic vss select_m_l select_m select_m_b level_up
 XURS vdd vdd_logic vss reset_l reset reset_b level_up
 XUON vdd vdd_logic vss on_l on on_b level_up
 
@@ -35,7 +36,7 @@ XBL vdd vss gate_l mirror_in phi1_b phi2 phi2_b input_branch
 XBR vdd vss gate_r x_branch phi1_b phi2 phi2_b input_branch
 
 * REFERENCE PATH
-XREF vdd vss vref1 vref2 phi1 phi2 phi3 phi4 phi2_b steer steer_b mirror_in x_reference reference_path
+XREF vdd vss vref1 vref2 phi1 phi2 phi3 phi4 steer steer_b select_m select_m_b mirror_in x_reference reference_path
 
 * MIRROR, BUCKETS AND BIAS
 XMIR vdd vss mirror_in x_mirror vcasc vbp orient orient_b mirror

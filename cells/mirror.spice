@@ -33,10 +33,10 @@ XCO out vcasc tail_out vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=3 as=4.5 pd=
 * PAIR EXCHANGE
 * orient high: XMI is the diode and XMO the output, orient low the reverse. Both switch sets move on the
 * clock edge that starts phi1, when only the standing current flows.
-XNA1 drain_a orient tail_in vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ about 70 mV at the 20 uA packet peak
-XNA2 drain_b orient tail_out vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XNB1 drain_a orient_b tail_out vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XNB2 drain_b orient_b tail_in vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XNA1 drain_a orient tail_in vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ about 35 mV at a 20 uA packet peak, so the pair stays saturated
+XNA2 drain_b orient tail_out vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XNB1 drain_a orient_b tail_out vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XNB2 drain_b orient_b tail_in vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * WIRING
 Cw_in in vss 5f $ estimate: wire

@@ -1,16 +1,17 @@
-.subckt reference_path vdd vss vref1 vref2 phi1 phi2 phi3 phi4 phi2_b steer steer_b to_mirror to_x
+.subckt reference_path vdd vss vref1 vref2 phi1 phi2 phi3 phi4 steer steer_b select_m select_m_b to_mirror to_x
 
 * The decision is carried by the two x units alone, so the mirror sees the same charge in every cycle and
 * its exchanged pair can cancel its own error. Ma and Mb take what X1 and X2 deliver on average, with the
 * same thresholds, VDD and n-well charge, so zero input stays in the middle of the range at every corner.
-* Every unit transfers again in phi4 with its gate at VREF1, which brings each follower source node to the
-* same state before the next phi2, whatever the decisions before it. Mb's gate is at VREF2 during phi2
-* only, so both of its edges fall mid-cycle, far from the bucket reads and the exchange. A gate that moves
-* with the transfer gate open costs nothing, because the packet is set where the follower cuts off.
+* The x units transfer again in phi4 with their gates at VREF1, which brings their source nodes to the
+* same state before the next phi2, whatever the decisions before it. select_m puts Mb's gate at VREF2
+* from the middle of phi3 to the middle of phi1, for its phi4 transfer. Its gate then moves only with its
+* transfer gate closed and its follower near cut-off, as the x units' gates do. A gate that falls as the
+* transfer opens couples through the follower's full channel capacitance and lost 6 fC a cycle.
 XX1 vdd vss vref1 vref2 steer_b steer pre_b xfer xfer_b to_x reference_half
 XX2 vdd vss vref1 vref2 steer_b steer pre_b xfer xfer_b to_x reference_half
 XMA vdd vss vref1 vref2 vdd vss pre_b xfer xfer_b to_mirror reference_half
-XMB vdd vss vref1 vref2 phi2_b phi2 pre_b xfer xfer_b to_mirror reference_half
+XMB vdd vss vref1 vref2 select_m_b select_m pre_b xfer xfer_b to_mirror reference_half
 
 * PRECHARGE AND TRANSFER PHASES
 XPRE vdd vss phi1 phi3 pre_b reference_nor
@@ -43,7 +44,7 @@ XMN2 vref2 select_b gate vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.
 Cw_gate gate vss 2f  $ estimate: wire
 
 * PACKET CAPACITOR
-XC1 top vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1 top vss sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24 $ C_REF = 1.15 C with the top-plate and n-well parasitics, so the feedback range is 1.38 V
 Cw_top top vss 2f  $ estimate: top-plate wire and via
 
 * PRECHARGE

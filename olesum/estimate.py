@@ -131,9 +131,9 @@ def reads(record, edges):
     return Reads(bucket, decisions, exchanged, float(edges[0]), orientation)
 
 
-def fit_step(steps, decisions, orientation=None):
+def fit_terms(steps, decisions, orientation=None):
     """Least-squares fit of steps to m + D_v (2d - 1), plus e o where the mirror's orientation o is known;
-    (m, D_v), or None where one decision value is absent."""
+    (m, D_v, e) with e = 0 where it isn't, or None where one decision value is absent."""
     steps, decisions = numpy.asarray(steps, float), numpy.asarray(decisions, int)
     if len(steps) != len(decisions) or len(steps) < 2:
         raise RecordError("fit needs one decision per step and at least two steps")
@@ -141,15 +141,21 @@ def fit_step(steps, decisions, orientation=None):
         return None
     if orientation is None:
         mean_one, mean_zero = steps[decisions == 1].mean(), steps[decisions == 0].mean()
-        return 0.5 * (mean_one + mean_zero), 0.5 * (mean_one - mean_zero)
+        return 0.5 * (mean_one + mean_zero), 0.5 * (mean_one - mean_zero), 0.0
     orientation = numpy.asarray(orientation, float)
     if len(orientation) != len(steps):
         raise RecordError("fit needs one orientation per step")
     basis = numpy.column_stack([numpy.ones(len(steps)), 2 * decisions - 1, orientation])
     if numpy.linalg.matrix_rank(basis) < 3:
         raise RecordError("the orientation follows the decisions or stands still, so its term can't be fitted")
-    mean, size, _ = numpy.linalg.lstsq(basis, steps, rcond=None)[0]
-    return float(mean), float(size)
+    mean, size, term = numpy.linalg.lstsq(basis, steps, rcond=None)[0]
+    return float(mean), float(size), float(term)
+
+
+def fit_step(steps, decisions, orientation=None):
+    """(m, D_v) of fit_terms, or None where one decision value is absent."""
+    fitted = fit_terms(steps, decisions, orientation)
+    return None if fitted is None else fitted[:2]
 
 
 def half_steps(cycle_reads):
@@ -181,12 +187,16 @@ class Half:
     ones: int
     zeros: int
     largest: float          # largest |B| read in the half (V)
-    fitted: tuple           # (m_h, D_v) from fit_step, or None
+    fitted: tuple           # (m_h, D_v, e_h) from fit_terms, or None
     margin: float
 
     @property
     def bar(self):
-        return None if self.fitted is None else self.fitted[1] + abs(self.fitted[0]) + self.margin
+        # the orientation term moves every step by +-e_h, so the bar allows it
+        if self.fitted is None:
+            return None
+        mean, size, term = self.fitted
+        return size + abs(mean) + abs(term) + self.margin
 
     @property
     def tracks(self):
@@ -199,9 +209,9 @@ def halves(cycle_reads, margin):
     reads = (cycle_reads.bucket[:half + 1], cycle_reads.bucket[half + 1:])
     decisions = (cycle_reads.decisions[:half], cycle_reads.decisions[half:])
     found = []
-    for (steps, fitted), bucket, chosen in zip(half_steps(cycle_reads), reads, decisions):
+    for part, bucket, chosen in zip(half_steps(cycle_reads), reads, decisions):
         ones = int(chosen.sum())
-        found.append(Half(ones, len(chosen) - ones, float(numpy.max(numpy.abs(bucket))), fit_step(steps, fitted), margin))
+        found.append(Half(ones, len(chosen) - ones, float(numpy.max(numpy.abs(bucket))), fit_terms(*part), margin))
     return tuple(found)
 
 
@@ -259,9 +269,10 @@ def estimate(cycle_reads, fallback=None):
                     float(bucket[half]), cycle_reads.exchanged, float(bucket[-1]), float(value_mid))
 
 
-def input_referred(value, cycles, reference_span):
-    """Volts of V_RESET - V_IMAGE for an estimate E in counts of M: E (VREF1 - VREF2) / N."""
-    return value * reference_span / cycles
+def input_referred(value, cycles, feedback_range):
+    """Volts of V_RESET - V_IMAGE for an estimate E in counts of M: E times the feedback range
+    ((VREF1 - VREF2) C_REF / C) over N."""
+    return value * feedback_range / cycles
 
 
 def end_point_inl(levels, estimates):

@@ -66,32 +66,37 @@ def one_conversion(folder, expected):
     parameters, runs = converted(folder)
     if len(runs) != expected:
         raise est.RecordError(f"expected {expected} conversions, the record holds {len(runs)}")
-    span = parameters.get("vref1", 1.5) - parameters.get("vref2", 0.3)
-    return parameters, runs, span
+    return parameters, runs, feedback_range(parameters)
+
+
+def feedback_range(parameters):
+    """VREF1 - VREF2 times C_REF / C, the input difference that the feedback balances at full scale."""
+    vref1, vref2, ratio = need(parameters, "vref1", "vref2", "reference_ratio")
+    return (vref1 - vref2) * ratio
 
 
 def convert(folder):
-    parameters, runs, span = one_conversion(folder, 1)
+    parameters, runs, full_scale = one_conversion(folder, 1)
     vreset, vimage = need(parameters, "vreset", "vimage")
     result = est.estimate(runs[0])
-    volts = est.input_referred(result.value, runs[0].cycles, span)
+    volts = est.input_referred(result.value, runs[0].cycles, full_scale)
     describe("", result, volts)
     show("error_mv", abs(volts - (vreset - vimage)) * 1e3)
 
 
 def mismatch(folder):
-    parameters, runs, span = one_conversion(folder, 2)
+    parameters, runs, full_scale = one_conversion(folder, 2)
     vzero, vhigh, vlow = need(parameters, "vzero", "vhigh", "vlow")
     zero = est.estimate(runs[0])
     full = est.estimate(runs[1], fallback=(zero.step_first, zero.step_second))
-    zero_v = est.input_referred(zero.value, runs[0].cycles, span)
-    full_v = est.input_referred(full.value, runs[1].cycles, span)
+    zero_v = est.input_referred(zero.value, runs[0].cycles, full_scale)
+    full_v = est.input_referred(full.value, runs[1].cycles, full_scale)
     gain = (full_v - zero_v) / (vhigh - vlow)
     describe("zero_", zero, zero_v)
     describe("full_", full, full_v)
     show("offset_mv", 1e3 * zero_v)
     show("gain", gain)
-    headroom(runs[0], span / gain)
+    headroom(runs[0], full_scale / gain)
 
 
 def headroom(zero_run, feedback_range):
@@ -110,12 +115,12 @@ def headroom(zero_run, feedback_range):
 
 
 def linearity(folder):
-    parameters, runs, span = one_conversion(folder, 5)
+    parameters, runs, full_scale = one_conversion(folder, 5)
     vreset, first, step = need(parameters, "vreset", "vimage_first", "vimage_step")
     levels = [vreset - (first - index * step) for index in range(5)]
     zero = est.estimate(runs[0])
     fallback = (zero.step_first, zero.step_second)
-    values = [est.input_referred(est.estimate(run, fallback).value, run.cycles, span) for run in runs]
+    values = [est.input_referred(est.estimate(run, fallback).value, run.cycles, full_scale) for run in runs]
     for index, (level, value) in enumerate(zip(levels, values)):
         show(f"level{index}_v", level)
         show(f"estimate{index}_v", value)
@@ -123,8 +128,8 @@ def linearity(folder):
 
 
 def wakeup(folder):
-    parameters, runs, span = one_conversion(folder, 3)
-    after_2us, settled, after_1us = (est.input_referred(est.estimate(run).value, run.cycles, span) for run in runs)
+    parameters, runs, full_scale = one_conversion(folder, 3)
+    after_2us, settled, after_1us = (est.input_referred(est.estimate(run).value, run.cycles, full_scale) for run in runs)
     show("settled_v", settled)
     show("error_2us_mv", abs(after_2us - settled) * 1e3)
     show("error_1us_mv", abs(after_1us - settled) * 1e3)
@@ -134,7 +139,7 @@ def product(folder):
     parameters = deck_parameters(folder / DECK)
     cycles = int(need(parameters, "cycles")[0])
     vreset, vimage = need(parameters, "vreset", "vimage")
-    span = parameters.get("vref1", 1.5) - parameters.get("vref2", 0.3)
+    full_scale = feedback_range(parameters)
     record = est.read_record(folder / RECORD)
     found = est.conversions(record, cycles)
     if len(found) != 1:
@@ -155,6 +160,7 @@ def product(folder):
                   "over the half), so it has no step to fit and does not track")
         else:
             show(f"mean_{name}_mv", 1e3 * half.fitted[0])
+            show(f"orientation_{name}_mv", 1e3 * half.fitted[2])
             show(f"bar_{name}_mv", 1e3 * half.bar)
         show(f"tracks_{name}", int(half.tracks))
     show("bucket_max_mv", 1e3 * max(half.largest for half in halves))
@@ -170,7 +176,7 @@ def product(folder):
         raise est.RecordError("neither half has a minority decision, so no D_v can be fitted and there is no estimate")
     fallback = (fitted[0], fitted[0]) if len(fitted) == 1 else None
     result = est.estimate(run, fallback)
-    volts = est.input_referred(result.value, cycles, span)
+    volts = est.input_referred(result.value, cycles, full_scale)
     describe("", result, volts)
     show("error_mv", abs(volts - (vreset - vimage)) * 1e3)
 

@@ -12,6 +12,7 @@ module olesum_control (
     output logic        exchange,
     output logic        steer,         // 1: the x units of the reference sample VREF2
     output logic        orient,        // orientation of the mirror's exchanged pairs
+    output logic        select_m,      // 1: reference unit Mb samples VREF2, for its phi4 transfer
     output logic        bucket_reset,
     output logic        analog_on,
     output logic [10:0] count,
@@ -114,14 +115,20 @@ module olesum_control (
 
     // DECISION, STEER, SWAP AND COUNT
     // These move on the falling edge. steer rises in phi1 and falls in phi3, so the reference gates settle
-    // before the phi2 transfer and return after it. The swap waits for the phi2 transfer gates to close.
+    // before the phi2 transfer and return after it. select_m does the reverse in every cycle, so Mb's gate
+    // moves at the same points of the cycle as the x units' gates. The swap waits for the phi2 transfer
+    // gates to close.
     always_ff @(negedge gated_clk or posedge pd) begin
         if (pd) begin
-            steer <= 1'b0;
-            swap  <= 1'b0;
-            count <= 11'd0;
-        end else if (active && phase == 2'd0 && !final_cycle) begin
-            steer <= counting && decision;
+            steer    <= 1'b0;
+            select_m <= 1'b0;
+            swap     <= 1'b0;
+            count    <= 11'd0;
+        end else if (active && phase == 2'd0 && final_cycle) begin
+            select_m <= 1'b0;
+        end else if (active && phase == 2'd0) begin
+            steer    <= counting && decision;
+            select_m <= 1'b0;
             if (!counting) begin
                 swap  <= 1'b0;
                 count <= 11'd0;
@@ -129,7 +136,8 @@ module olesum_control (
                 count <= second_half ? count - 11'd1 : count + 11'd1;
             end
         end else if (active && phase == 2'd2) begin
-            steer <= 1'b0;
+            steer    <= 1'b0;
+            select_m <= 1'b1;
             if (cycle == half)
                 swap <= 1'b1;
         end

@@ -186,7 +186,7 @@ def test_record_round_trip(tmp_path):
 def test_post_prints_the_convert_error(tmp_path, capsys):
     record, *_ = synthetic.record(32, 0.5)
     synthetic.write(tmp_path / "record.dat", record)
-    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vreset=1.3 vimage=0.8 vref1=1.5 vref2=0.3\n")
+    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vreset=1.3 vimage=0.8 vref1=1.5 vref2=0.3 reference_ratio=1\n")
     post.main(["convert", str(tmp_path)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["error_mv"]) == pytest.approx(0.0, abs=1e-3)
@@ -196,16 +196,35 @@ def test_post_prints_the_convert_error(tmp_path, capsys):
 def test_post_without_deck_parameters_fails(tmp_path):
     record, *_ = synthetic.record(32, 0.5)
     synthetic.write(tmp_path / "record.dat", record)
-    (tmp_path / "run.sp").write_text("title\n.param cycles=32\n")
+    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vref1=1.5 vref2=0.3 reference_ratio=1\n")
     with pytest.raises(SystemExit, match="vreset"):
         post.main(["convert", str(tmp_path)])
+
+
+def test_post_without_the_reference_ratio_fails(tmp_path):
+    record, *_ = synthetic.record(32, 0.5)
+    synthetic.write(tmp_path / "record.dat", record)
+    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vreset=1.3 vimage=0.8 vref1=1.5 vref2=0.3\n")
+    with pytest.raises(SystemExit, match="reference_ratio"):
+        post.main(["convert", str(tmp_path)])
+
+
+def test_reference_ratio_scales_the_input(tmp_path, capsys):
+    # the same record read with C_REF = 1.15 C stands for 1.15 times the input
+    record, *_ = synthetic.record(32, 0.5)
+    synthetic.write(tmp_path / "record.dat", record)
+    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vreset=1.3 vimage=0.725 vref1=1.5 vref2=0.3 reference_ratio=1.15\n")
+    post.main(["convert", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["estimate_v"]) == pytest.approx(0.575, abs=1e-6)
+    assert float(printed["error_mv"]) == pytest.approx(0.0, abs=1e-3)
 
 
 def test_post_mismatch_gives_offset_and_gain(tmp_path, capsys):
     zero, *_ = synthetic.record(32, 0.0, start_s=1e-6)
     full, *_ = synthetic.record(32, 0.8, start_s=20e-6)
     synthetic.write(tmp_path / "record.dat", zero, full)
-    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vzero=0.8 vhigh=1.3 vlow=0.5 vref1=1.5 vref2=0.3\n")
+    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vzero=0.8 vhigh=1.3 vlow=0.5 vref1=1.5 vref2=0.3 reference_ratio=1\n")
     post.main(["mismatch", str(tmp_path)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["offset_mv"]) == pytest.approx(0.0, abs=1e-3)
@@ -218,7 +237,7 @@ def mismatch_folder(folder, zero_options=None, full_volts=0.8):
     zero, *_ = synthetic.record(32, 0.0, start_s=1e-6, **(zero_options or {}))
     full, *_ = synthetic.record(32, full_volts, start_s=20e-6)
     synthetic.write(folder / "record.dat", zero, full)
-    (folder / "run.sp").write_text("title\n.param cycles=32 vzero=0.8 vhigh=1.3 vlow=0.5 vref1=1.5 vref2=0.3\n")
+    (folder / "run.sp").write_text("title\n.param cycles=32 vzero=0.8 vhigh=1.3 vlow=0.5 vref1=1.5 vref2=0.3 reference_ratio=1\n")
 
 
 def printed_figures(capsys):

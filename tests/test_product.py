@@ -1,12 +1,13 @@
 import pytest
 
+from olesum import estimate as est
 from olesum import post
 from scripts import product
 
 import synthetic
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
-DECK = ".param cycles={cycles} vreset=1.3 vimage=0.3 vref1=1.5 vref2=0.3\n"
+DECK = ".param cycles={cycles} vreset=1.3 vimage=0.3 vref1=1.5 vref2=0.3 reference_ratio=1\n"
 
 
 def run_folder(folder, cycles=32, deck_cycles=None, **options):
@@ -101,7 +102,7 @@ def test_record_of_another_length_fails(tmp_path):
 
 MISMATCH_DECK = """* run at ff
 .option seed=7 method=gear
-.param cycles=32 vzero=0.8 vhigh=1.3 vlow=0.5 vref1=1.5 vref2=0.3
+.param cycles=32 vzero=0.8 vhigh=1.3 vlow=0.5 vref1=1.5 vref2=0.3 reference_ratio=1
 .param t_soc1=2.03u t_levels=15.6u t_soc2=16.03u t_stop=29.5u t_grid=2.03u
 Vn3 n3 0 0
 Vn2 n2 0 {vdd_logic}
@@ -155,3 +156,13 @@ def test_verdict():
 def test_convert_limits_follow_the_rows():
     assert product.convert_limit("typical") == 10.0
     assert product.convert_limit("fast") == 15.0
+
+
+def test_the_bar_allows_the_orientation_term():
+    record, *_ = synthetic.record(32, 0.5, oriented=True, orientation_step=0.009)
+    (edges,) = est.conversions(record, 32)
+    first, second = est.halves(est.reads(record, edges), 0.010)
+    for half in (first, second):
+        mean, size, term = half.fitted
+        assert size == pytest.approx(0.057, rel=1e-9) and abs(term) == pytest.approx(0.009, rel=1e-9)
+        assert half.bar == pytest.approx(size + abs(mean) + 0.009 + 0.010, rel=1e-9)

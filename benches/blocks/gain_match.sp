@@ -27,12 +27,17 @@ Vsteer steer_l 0 pwl(
 + 6850n 0 6851n {vdd_logic} 7050n {vdd_logic} 7051n 0
 + 7250n 0 7251n {vdd_logic} 7450n {vdd_logic} 7451n 0)
 
+* MB SELECT
+* From 50 ns into phi3 to 50 ns into the next phi1, in every cycle
+Vselect_m select_m_l 0 pulse(0 {vdd_logic} 250n 1n 1n 199n 400n)
+
 * CLOCK PATH
 XUR1 vdd vdd_logic vss req1_l req1 req1_b level_up
 XUR2 vdd vdd_logic vss req2_l req2 req2_b level_up
 XUR3 vdd vdd_logic vss req3_l req3 req3_b level_up
 XUR4 vdd vdd_logic vss req4_l req4 req4_b level_up
 XUST vdd vdd_logic vss steer_l steer steer_b level_up
+XUSM vdd vdd_logic vss select_m_l select_m select_m_b level_up
 XPH vdd vss req1 req2 req3 req4 phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b strobe nonoverlap
 Cw_steer steer 0 5f  $ estimate: wire
 Cw_steer_b steer_b 0 5f  $ estimate: wire
@@ -56,7 +61,7 @@ Cpixel_mid gate_mid 0 1p
 Cpixel_high gate_high 0 1p
 
 * BLOCKS
-XREF vdd vss vref1 vref2 phi1 phi2 phi3 phi4 phi2_b steer steer_b to_mirror to_x reference_path
+XREF vdd vss vref1 vref2 phi1 phi2 phi3 phi4 steer steer_b select_m select_m_b to_mirror to_x reference_path
 XLOW vdd vss gate_low drain_low phi1_b phi2 phi2_b input_branch
 XMID vdd vss gate_mid drain_mid phi1_b phi2 phi2_b input_branch
 XHIGH vdd vss gate_high drain_high phi1_b phi2 phi2_b input_branch

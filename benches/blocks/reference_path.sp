@@ -13,14 +13,16 @@ Rref1_d0 ref1_source vref1_d0 2k
 Rref2_d0 ref2_source vref2_d0 2k
 
 * PHASES
-* steer rises 50 ns into phi1 and falls 50 ns into phi3, as the control drives it.
+* steer rises 50 ns into phi1 and falls 50 ns into phi3, and select_m the other way round, as the control
+* drives them.
 Vphi1 phi1 0 pulse(0 {vdd} 3n 1n 1n 94n 400n)
 Vphi2 phi2 0 pulse(0 {vdd} 103n 1n 1n 94n 400n)
-Vphi2_b phi2_b 0 pulse({vdd} 0 103n 1n 1n 94n 400n)
 Vphi3 phi3 0 pulse(0 {vdd} 203n 1n 1n 94n 400n)
 Vphi4 phi4 0 pulse(0 {vdd} 303n 1n 1n 94n 400n)
 Vsteer steer 0 pulse(0 {vdd} 50n 1n 1n 199n 400n)
 Vsteer_b steer_b 0 pulse({vdd} 0 50n 1n 1n 199n 400n)
+Vselect_m select_m 0 pulse(0 {vdd} 250n 1n 1n 199n 400n)
+Vselect_m_b select_m_b 0 pulse({vdd} 0 250n 1n 1n 199n 400n)
 Vidle idle 0 0
 Vidle_b idle_b 0 {vdd}
 
@@ -40,8 +42,8 @@ Rx_d0 x_load_d0 hold 100k
 Vhold hold 0 0.8
 
 * d = 1 in every cycle of X1 (the x units at VREF2 in phi2), d = 0 in every cycle of X0
-X1 vdd vss vref1_d1 vref2_d1 phi1 phi2 phi3 phi4 phi2_b steer steer_b mirror_d1 x_d1 reference_path
-X0 vdd vss vref1_d0 vref2_d0 phi1 phi2 phi3 phi4 phi2_b idle idle_b mirror_d0 x_d0 reference_path
+X1 vdd vss vref1_d1 vref2_d1 phi1 phi2 phi3 phi4 steer steer_b select_m select_m_b mirror_d1 x_d1 reference_path
+X0 vdd vss vref1_d0 vref2_d0 phi1 phi2 phi3 phi4 idle idle_b select_m select_m_b mirror_d0 x_d0 reference_path
 
 * Tight charge tolerance because the default chgtol of 10 fC is the size of the effect measured.
 .option reltol=1e-5 abstol=1e-15 chgtol=1e-18

@@ -40,7 +40,7 @@ Vm_r r_hold r 0
 
 * COLUMN
 Xblocks vdd vdd_logic 0 v_reset v_image vref1 vref2
-+ req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l reset_l on_l decision
++ req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l select_m_l reset_l on_l decision
 + x_mirror x_branch x_reference x_comparator x_bucket r column_blocks
 
 * The figures are tenths of a femtocoulomb per cycle. Under the column decks' charge tolerance of 100 fC

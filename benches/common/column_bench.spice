@@ -1,3 +1,5 @@
+* C_REF / C of the cells: the feedback range is VREF1 - VREF2 times this
+.param reference_ratio=1.15
 .include benches/common/column_analog.spice
 .include benches/common/control.spice
 
