@@ -21,8 +21,9 @@ XQI in vss cascode_in vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=
 XQO out vss cascode_out vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ matched to XQI
 
 * INPUT SIDE
-* Keep the bottom pair near 24 um2. Settling within the phase falls off steeply with area (a 40 um2 pair
-* leaves 0.6 % of a 120 fC packet for the next cycle), while the standing drift only grows as 1/sqrt(area).
+* The 36 um2 pair settles with a time constant of 15 to 25 ns and leaves under 0.01 % of a 120 fC
+* packet for the next cycle. 72 um2 leaves up to 0.09 % and 144 um2 about 1 % at 0.4 uA (settling bench).
+* Its mismatch is left to the exchange, so its area is not chosen for matching.
 XMI drain_a in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 ad=5.4 as=8.1 pd=1.8 ps=10.8 $ W/L 9 in two fingers stays saturated on the packet peak of three packets in one phase
 XCI in vcasc tail_in vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=3 as=4.5 pd=1.2 ps=7.2 $ two fingers, sized with the vcasc diode so the pair keeps its saturation voltage on the packet peak
 

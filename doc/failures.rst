@@ -217,3 +217,28 @@ Only the timed edge of each delay inverter is lengthened (L=8), which gives 4.85
 The comparator's NOR latch has no reset and is never strobed in sleep. The operating point was symmetric, so the latch sat with both outputs at mid-rail for the whole transient and drew crowbar current, which a real latch does only for nanoseconds at power-up.
 The sleep deck now starts the latch at a rail with an initial condition.
 
+
+Input range over mismatch
+-------------------------
+
+**The drift used up the headroom.**
+Every cycle added the same charge to x in both halves, whatever the input and the decision. It cancels in E but adds to the signal in one half, and its spread over mismatch (0.173 / 0.150 / 0.197 V RMS at typical / slow / fast, 16 samples at commit 2e8783c) was as large as the 0.2 V between the input range and the feedback range.
+The fast sample with the largest drift (-0.35 V) decided 1 in 511 of the 512 first-half cycles of a 1024-cycle conversion of 1.0 V and did not track (product-mode note).
+The drift split bench put nearly all of it in the mirror's pair: its k error on the packets and on the standing current, about 0.25 V together, against 0.015 V from the reference halves and 0.005 V from the input branches.
+No static sizing of the pair came near: the largest pair and current swept (144 um2, 0.4 uA) still gave 0.12 V, and it already carried 1 % of each packet into the next cycle.
+The pair and the standing sources are now exchanged every cycle by orient, and the reference path was rebuilt so that nothing decision-dependent passes through the mirror (input range note). A 16-sample mismatch block run of the mirror at typical reads k sigma 2.0 % in either orientation and 0.03 % averaged over both, and a net standing charge sigma of 4 fC a cycle in either orientation and 0.24 fC averaged.
+
+**Product mode at fast lost decisions in long time steps.**
+The 1024-cycle conversion at fast without mismatch did not track: 64 decisions went against the sign of a bucket read over 2 mV.
+The latch resolved correctly 20 ns after the phi1 edge, but lost its state in a single 3 ns step near 40 ns, after the strobe time points ended at 30 ns and before the control registered it at 50 ns.
+The strobe time points now run every 1 ns from 31 to 50 ns. With points to 49 ns added by hand the same run tracked and read 5.3 mV.
+
+**Mb's gate edge on its transfer lost 6 fC a cycle.**
+The first exchanged column switched Mb's gate to VREF2 on the phase that opened its transfer (phi2, then phi4). The zero-input drift without mismatch came out at +0.07 / +0.02 / +0.08 V (typical / slow / fast), and the reference path bench read the mirror units 6 fC a cycle short of the x units at typical.
+A gate that falls while the follower is turned fully on couples through its whole channel capacitance, and the rise at the end of the phase finds it near cut-off, so the two edges do not cancel.
+Mb now takes VREF2 from the middle of phi3 to the middle of phi1 (select_m from the control), so its gate moves at the same points as the x units' gates. The reference path bench then reads the two sides 0.13 fC apart at typical.
+
+**The drift's mean still missed the range row.**
+With Mb mended and C_REF = C, a 16-sample mismatch run read the drift's mean and RMS as -0.029 / 0.038 V at typical, -0.023 / 0.032 V at slow and -0.060 / 0.065 V at fast, so the random part had fallen about sevenfold but the range row's 3-sigma figure read -0.51 at typical and -0.68 at fast against +-0.48.
+The x charge bench without mismatch puts about -1 fC a cycle at fast near vb on the mirror, which sinks about 0.25 % more than it receives there.
+C_REF is now 1.15 C (the reference units' capacitors 5.24 um square), which widens the feedback range to 1.38 V and the headroom to 0.38 V for a fifth of a bit of codes per volt.

@@ -69,11 +69,14 @@ Unit      Drain        Gate in phi2         Gate in phi4            Select
 X1, X2    x            VREF2 if d, else     VREF1                   steer
                        VREF1
 Ma        mirror_in    VREF1                VREF1                   none
-Mb        mirror_in    VREF2                VREF1                   phi2
+Mb        mirror_in    VREF1                VREF2                   select_m
 ========  ===========  ===================  ======================  ====================
 
-Every unit precharges in phi1 and phi3 and transfers in phi2 and phi4. Mb's gate is at VREF2 during phi2
-only, so both of its edges fall mid-cycle, away from the bucket reads and the exchange.
+Every unit precharges in phi1 and phi3 and transfers in phi2 and phi4. select_m holds Mb's gate at VREF2
+from the middle of phi3 to the middle of phi1, so it moves at the same points of the cycle as the x units'
+gates (steer), with its transfer gate closed and its follower near cut-off, and away from the bucket reads
+and the exchange. Its VREF2 packet falls in phi4, which keeps the phi2 peak into the mirror at the left
+packet and two VREF1 packets.
 
 Per cycle, x gets 2 C (2 VDD - V_d - VREF1 - 2 Vth) from X1 and X2 and loses k C (4 VDD - 3 VREF1 - VREF2 -
 4 Vth) through the mirror from Ma and Mb. With k = 1 and matched devices this is +C (VREF1 - VREF2) for
@@ -85,10 +88,16 @@ VREF2 packets in phi2, two VREF1 packets in phi4) and the standing current (abou
 of it decision-dependent. That is about 170 fC a cycle more reference charge than the built column's mirror
 carries.
 
-**Count.** The signal step per cycle is (C_R + k C_L)(V_RESET - V_IMAGE) and the feedback 2 C (VREF1 -
-VREF2), so M = N (1 + k) / 2 (V_RESET - V_IMAGE) / (VREF1 - VREF2). k is the mirror's mean over the two
-orientations, whose mismatch is second order, so the gain sigma drops. Its systematic error (the same in
-both orientations) now shows as (k - 1) / 2 of gain, where today's column cancels it.
+**Headroom.** The reference units' capacitors are 1.15 C (C_REF = 1.15 C with their parasitics), so the
+feedback range is 1.15 (VREF1 - VREF2) = 1.38 V and the headroom 0.38 V, for about a fifth of a bit of
+codes per volt. With the exchange the random part of the drift is a few hundredths of a volt, but its
+mean (a few fC a cycle near vb at fast, mostly in the mirror) needs this room at fast (design failure
+notes).
+
+**Count.** The signal step per cycle is (C_R + k C_L)(V_RESET - V_IMAGE) and the feedback 2 C_REF (VREF1 -
+VREF2), so M = N (1 + k) / 2 (V_RESET - V_IMAGE) / ((VREF1 - VREF2) C_REF / C). k is the mirror's mean over
+the two orientations, whose mismatch is second order, so the gain sigma drops. Its systematic error (the
+same in both orientations) now shows as (k - 1) / 2 of gain, where the earlier column cancelled it.
 
 **Estimate.** The step of each cycle gains a term e o (o = +-1 by orientation), about k's mismatch times the
 roughly 475 fC that the mirror carries, so up to a sixth of D_v. It sums to zero over each half and leaves E alone,

@@ -1,16 +1,16 @@
 # olesum
 
-olesum is a column-parallel incremental delta-sigma converter for a CMOS image sensor in SKY130. One column turns a pixel's reset and signal levels into a signed count whose offset and gain hold no transistor threshold. Each input branch precharges a 50 fF MIM capacitor to VDD and lets it discharge through a PMOS source follower until the follower cuts off, so each packet is C (VDD - V - Vth). The two input paths swap halfway through the conversion, which cancels both follower thresholds. The reference path has two such branches, one draining into the mirror input and one into x. The decision picks which of them samples VREF1 while the other samples VREF2, so the feedback step is C (VREF1 - VREF2) for either sign and holds neither reference threshold. The count is M = N (V_RESET - V_IMAGE) / (VREF1 - VREF2), so the range follows the reference span and no PGA is needed. The product mode is N = 1024 cycles at 10 MHz, about 10 bits.
+olesum is a column-parallel incremental delta-sigma converter for a CMOS image sensor in SKY130. One column turns a pixel's reset and signal levels into a signed count whose offset and gain hold no transistor threshold. Each input branch precharges a 50 fF MIM capacitor to VDD and lets it discharge through a PMOS source follower until the follower cuts off, so each packet is C (VDD - V - Vth). The two input paths swap halfway through the conversion, which cancels both follower thresholds. The reference path has four such units of C_REF = 1.15 C. Two drain into x and carry the decision: they sample VREF2 when d = 1 and VREF1 otherwise, so the feedback step is C_REF (VREF1 - VREF2) for either sign and holds no reference threshold. The other two drain into the mirror input with the same charge in every cycle, which balances the first two at zero input. The mirror's pair and its standing sources swap roles from cycle to cycle in a fixed sequence, which cancels their mismatch over each half. The count is M = N (V_RESET - V_IMAGE) / ((VREF1 - VREF2) C_REF / C), so the range follows the reference span and no PGA is needed. The product mode is N = 1024 cycles at 10 MHz, about 10 bits.
 
 ```
- v_reset ──┐            gate_l ── input_branch L ── mirror_in ──► mirror (NMOS cascode) ──┐ sinks k x in
- v_image ──┴ path_swap ─┤                                               ▲                  ▼
-                        gate_r ── input_branch R ─────────────────────────────────────► x ─┐ bucket:
- vref1, vref2 ── reference_path ── half M (VREF1 if d) ──► mirror_in     ▲                 │ Ca, Cb exchanged
-                                └─ half X (VREF1 if not d) ───────────────┘                │ at the swap
+ v_reset ──┐            gate_l ── input_branch L ── mirror_in ──► mirror (NMOS cascode, ──┐ sinks k x in
+ v_image ──┴ path_swap ─┤                                 ▲        pair exchanged by orient) ▼
+                        gate_r ── input_branch R ─────────┼──────────────────────────► x ─┐ bucket:
+ vref1, vref2 ── reference_path ── Ma, Mb (fixed) ────────┘                            ▲   │ Ca, Cb exchanged
+                                └─ X1, X2 (VREF2 if d, else VREF1) ────────────────────┘   │ at the swap
                                                                                    r ◄─────┘
  clk, pd, soc ──► olesum_control ◄── level_down ◄── comparator (x against r)
-                      │ phase_req[4], swap, exchange, steer, steer_x, bucket_reset, analog_on
+                      │ phase_req[4], swap, exchange, steer, orient, select_m, bucket_reset, analog_on
                       └──► level_up ──► nonoverlap ──► phi1..phi4, complements, strobe (3.3 V)
 ```
 
@@ -73,9 +73,9 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | Block | Content |
 |---|---|
 | input_branch | 50 fF MIM, precharge PMOS, transfer gate, PMOS follower 4/2 with its body on its source |
-| reference_path | two copies of the input branch, one on mirror_in and one on x, each with VREF1 and VREF2 sampling switches on its follower gate, and two NOR gates that make the precharge (phi1 or phi3) and transfer (phi2 or phi4) drives of both halves |
+| reference_path | four units like the input branch with 1.15 C capacitors and VREF1 and VREF2 sampling switches on the follower gate: X1 and X2 on x, Ma and Mb on mirror_in, and two NOR gates that make the precharge (phi1 or phi3) and transfer (phi2 or phi4) drives of all four |
 | path_swap | four transmission gates that exchange V_RESET and V_IMAGE between the follower gates |
-| mirror | wide-swing cascoded NMOS mirror (18/2 pair and 10/1 cascodes, each in two fingers) with long PMOS standing sources into both sides |
+| mirror | wide-swing cascoded NMOS mirror (18/2 pair and 10/1 cascodes, each in two fingers) with long PMOS standing sources into both sides through PMOS cascodes; four NMOS switches on the tail nodes and four PMOS switches on the sources exchange the pair and the sources by orient |
 | bucket | two buckets of 42 separate 50 fF units, NMOS exchange and reset switches |
 | bias | long PMOS stacks with their gates on a rail, NMOS diodes for vcasc (about 1.45 V) and vb, a six-unit follower for vb |
 | comparator | PMOS-input StrongARM with a NOR latch |
@@ -83,7 +83,7 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 | level_up | cross-coupled PMOS with thick NMOS pull-downs and a thin input inverter |
 | level_down | thick inverter on vdd_logic followed by a thin inverter |
 
-The input branches precharge in phi1 and transfer in phi2. Both reference halves precharge in phi1 and phi3 and transfer in phi2 and phi4, each into its own drain. In phi2 the decision picks which half takes VREF1, and in phi4 both take VREF2, so every reference source node starts the next phi2 from the same state whatever the decisions before it. The reference selects (steer for the mirror half, steer_x for the x half) are control outputs that rise on the falling clock edge in phi1 and fall on the falling clock edge in phi3, so each follower gate is at its reference 50 ns before its transfer gate opens. At all other times both gates rest at VREF2. The mirror and the buckets settle in phi3 and phi4 before the strobe.
+The input branches precharge in phi1 and transfer in phi2. The reference units precharge in phi1 and phi3 and transfer in phi2 and phi4, each into its own drain. X1 and X2 take VREF2 in phi2 when d = 1 and VREF1 otherwise, and VREF1 in phi4, so their source nodes start the next phi2 from the same state whatever the decisions before it. Ma takes VREF1 in both transfers, and Mb VREF1 in phi2 and VREF2 in phi4, so the mirror carries the same reference charge in every cycle. steer (for X1 and X2) rises on the falling clock edge in phi1 and falls on the falling clock edge in phi3, and select_m (for Mb) does the reverse in every cycle, so every gate that moves does so with its transfer gate closed, 50 ns away from any phase edge. orient changes on the clock edge that starts phi1, with the exchange, and runs the same sequence in both halves, the Thue-Morse sequence of N/4 cycles and its mirror image, so each half holds as many cycles of each orientation. The mirror and the buckets settle in phi3 and phi4 before the strobe.
 
 The column has no feedback amplifier and no self-biased block, so no stability or start-up row applies to it. Every bias comes from long PMOS stacks with their gates on a rail, driven into diode-connected NMOS devices (bias) or into the mirror, and the only feedback loop is the modulator itself, closed through the clocked comparator and the control. The comparator is a latch that is reset every cycle, and the vb follower is an open-loop source follower.
 
@@ -91,4 +91,4 @@ The control runs in ngspice's d_cosim with Icarus in the conversion benches, and
 
 ## Estimate
 
-The estimate is E = M + B_N / D_v2 + B_0 / D_v1, with B = V(x) - V(r) read at the end of phi4, B_0 after the reset cycle and B_N after the last cycle. D_v of each half is a least-squares fit of that half's bucket steps to m_h + D_v (2d - 1), leaving out the swap and exchange cycles. A half with no minority decision takes D_v from the zero-input conversion of the same run. The input-referred value is E (VREF1 - VREF2) / N. B_mid and B'_mid are read as well, and every conversion bench prints the exchange ratio -B'_mid / B_mid as a check of the bucket exchange.
+The estimate is E = M + B_N / D_v2 + B_0 / D_v1, with B = V(x) - V(r) read at the end of phi4, B_0 after the reset cycle and B_N after the last cycle. D_v of each half is a least-squares fit of that half's bucket steps to m_h + D_v (2d - 1) + e_h o, where o is the mirror's orientation read from the record, leaving out the swap and exchange cycles. The orientation term sums to zero over each half, but left out of the fit it would bias D_v. A half with no minority decision takes D_v from the zero-input conversion of the same run. The input-referred value is E (VREF1 - VREF2) (C_REF / C) / N, with the ratio given by the benches (``reference_ratio``). A record whose half holds an orientation sum other than zero fails. B_mid and B'_mid are read as well, and every conversion bench prints the exchange ratio -B'_mid / B_mid as a check of the bucket exchange.
