@@ -24,7 +24,7 @@ Xcontrol vdd_logic 0 clk pd soc n3 n2 n1 n0 decision
 + count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 done olesum_control
 Cdone done 0 2f
 
-.tran 1n {t_stop} 0 20n
+.tran 1n {t_stop} 0 0.5n
 .option acct
 .meas tran analog_uw avg par('-i(vdd)*vdd*1e6') from={t_from} to={t_to}
 .meas tran logic_uw avg par('-i(vdd_logic)*vdd_logic*1e6') from={t_from} to={t_to}

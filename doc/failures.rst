@@ -242,3 +242,8 @@ Mb now takes VREF2 from the middle of phi3 to the middle of phi1 (select_m from 
 With Mb mended and C_REF = C, a 16-sample mismatch run read the drift's mean and RMS as -0.029 / 0.038 V at typical, -0.023 / 0.032 V at slow and -0.060 / 0.065 V at fast, so the random part had fallen about sevenfold but the range row's 3-sigma figure read -0.51 at typical and -0.68 at fast against +-0.48.
 The x charge bench without mismatch puts about -1 fC a cycle at fast near vb on the mirror, which sinks about 0.25 % more than it receives there.
 C_REF is now 1.15 C (the reference units' capacitors 5.24 um square), which widens the feedback range to 1.38 V and the headroom to 0.38 V for a fifth of a bit of codes per volt.
+
+**The control at transistor level lost its phase sequence in the power bench.**
+With the orientation and select_m registers added, the power bench read 31.6 uW at typical where the column had read 46.3 uW. The phase requests came out irregular: a posedge flip-flop of the phase counter changed on a falling clock edge.
+The synthesised clock gate was the smallest AND (and2_0) driving all 36 flip-flops, and its slow edges let the transmission-gate flip-flops race through. The same netlist is correct in Icarus, where cells have no delay, and the result at transistor level also changed with the step limit (125 uW at 1 ns, 57.6 uW and a regular sequence at 0.5 ns with a stronger gate).
+Synthesis now gives the clock gate the largest AND (and2_4), and the power deck limits its step to 0.5 ns so that every flip-flop is resolved.
