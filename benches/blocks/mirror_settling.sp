@@ -27,9 +27,12 @@ vpacket packet in 0
 cin in 0 15f $ estimate: drains of the left branch and the reference path, wire
 
 * DEVICE UNDER TEST
-* The source on out stands for the bucket near the middle of its window and meters its charge.
-xmirror vdd vss in out vcasc vbp mirror
+* The source on out stands for the bucket near the middle of its window and meters its charge. orient is
+* held high for the whole run (XMI the diode), since one packet sees one orientation.
+xmirror vdd vss in out vcasc vbp orient orient_b mirror
 vout out 0 0.9
+vorient orient 0 {vdd}
+vorient_b orient_b 0 0
 
 .tran 0.2n 4.3u 0 0.5n
 
