@@ -206,11 +206,11 @@ The column that met the offset at every corner was rerun from its own configurat
      - Covered by
    * - Every cycle adds the same charge whatever the input and the decision (the drift). It cancels in E but adds to the signal in one half, and the drift sigma over mismatch is 0.21 / 0.18 / 0.21 V at typical / slow / fast against 0.2 V of headroom. The fast sample with the largest drift (-0.52 V) overloads at 1.0 V and reads 19.6 mV off over 256 cycles.
      - fatal
-     - A range row at every corner (headroom at least 5.2 times the drift's RMS about zero), then a wider headroom or a mirror exchange proved in a charge-level loop model first.
-     - Not built yet. Pending as range.
+     - A range row at every corner (headroom at least 5.2 times the drift's RMS about zero). The mirror's pair and standing sources are exchanged every cycle in a fixed balanced sequence, and the reference path became four units so that nothing decision-dependent passes through the mirror, both proved in the charge-level loop model and reviewed before they were built (Review of the input-range change). C_REF = 1.15 C widens the headroom to 0.38 V for the drift's remaining mean. The drift RMS fell from 0.17 / 0.15 / 0.20 V to 0.041 / 0.035 / 0.066 V (typical / slow / fast).
+     - The range row (``mismatch.drift_h``, 3-sigma within +-0.48) at every corner: -0.30 / -0.26 / -0.39 in the 16-sample runs of commit 51def89. ``make drift`` prints the mean, RMS and largest magnitude in CI.
    * - The fast offset sigma has no margin: 0.769 mV in CI's draw, 1.110 mV in a second draw of 16, 0.941 mV over both.
      - serious
-     - The phi4 reference transfer removes the decision memory of the reference source nodes. With the comparator resolved as the circuit resolves it (next rows), the fast mismatch run reads an offset sigma of 0.91 mV without the phi4 transfer and 0.69 mV with it (1 ns strobe grid), and 0.81 mV in the clean-clone CI run of commit fe4ec6d (0.5 ns grid, vcasc raised). That is over the 0.7 mV of the Budgets table, which stands in signoff/pending as offset_margin.
+     - The phi4 reference transfer removes the decision memory of the reference source nodes. With the comparator resolved as the circuit resolves it (next rows), the fast mismatch run reads an offset sigma of 0.91 mV without the phi4 transfer and 0.69 mV with it (1 ns strobe grid), and 0.81 mV in the clean-clone CI run of commit fe4ec6d (0.5 ns grid, vcasc raised). That was over the 0.7 mV of the Budgets table. With the exchanged mirror and the fixed reference units the three corners read 0.47 / 0.53 / 0.61 mV in the 16-sample runs of commit 51def89, within it.
      - offset_sigma at fast in CI, held to 0.7 mV by the Budgets table.
    * - The wake-up row is the difference of two single conversions, each with about 0.55 mV rms of pattern-dependent and numerical error, so a change can pass or miss it by chance. The phi4 transfer that missed it at slow (1.11 mV) reads 0.21 mV there under chgtol 1e-15.
      - serious
@@ -223,7 +223,7 @@ The column that met the offset at every corner was rerun from its own configurat
    * - The product mode has never run on transistors. A 1024-cycle conversion that overloads in its first half still lands within the 15 mV of the convert row.
      - serious
      - 1024-cycle conversions of 1.0 V on transistors at each corner and on the sample with the largest drift, each tracking, within 3 mV of its 128-cycle twin and within the convert row's limit.
-     - ``make product``, run once (product-mode note). Met at typical and slow. At fast the strobe time points end before the register's edge and the latch loses decisions in the simulation, and the largest-drift sample overloads. Pending as product_mode.
+     - ``make product`` (product-mode note). On the first column it was met at typical and slow, the fast corner lost decisions in long time steps before the register's edge, and the largest-drift sample overloaded. With the strobe time points to the register's edge and the exchanged mirror, every case tracks and meets the budget, the sample with the largest drift (-0.118 V) included.
 
 
 Review of the input-range change

@@ -158,3 +158,45 @@ fall on two values, about +-0.59 mV, which is (N/2) G B_mid with B_mid near +-D_
 exchange reaches the same 0.50 mV sigma when its k error is cut to 0.5 %, so this is G's own floor once the
 drift is small, not a cost of the exchange. The budget on G (1e-3 of C_B) stays as it is, and the offset
 figure in CI is watched for it.
+
+Results on the schematic
+------------------------
+
+The column as built (four reference units at C_REF = 1.15 C, Mb on select_m, the mirror's pair and
+standing sources exchanged), 16 fixed-seed samples a corner, ``signoff sim signoff/olesum.toml mismatch
+--corner typical,slow,fast --samples 16`` at commit 51def89, then ``python3 -m olesum.drift``:
+
+========  ========  =======  ===========  ==========  ==============  ===============  ============
+Corner    Mean (V)  RMS (V)  Largest (V)  H (V)       Headroom / RMS  Range row 3sigma  Offset sigma
+========  ========  =======  ===========  ==========  ==============  ===============  ============
+typical   -0.032    0.041    -0.085       0.370       9.1             -0.30 / +0.13     0.47 mV
+slow      -0.025    0.035    -0.075       0.380       10.9            -0.26 / +0.13     0.53 mV
+fast      -0.060    0.066    -0.118       0.376       5.7             -0.39 / +0.07     0.61 mV
+========  ========  =======  ===========  ==========  ==============  ===============  ============
+
+The range row holds its 3-sigma figure within +-0.48 at every corner, and the offset sigma is within the
+0.7 mV that the Budgets table allows in CI. Sample 15 has the largest drift at every corner.
+
+The drift split bench (``benches/blocks/drift_split.sp``, 16 samples, same cells) gives, per cycle at
+typical and fast, in fC (mean / sigma):
+
+==========================================  ===============  ===============
+Source                                      Typical          Fast
+==========================================  ===============  ===============
+mirror k error, both orientations            -0.28 / 0.40     -0.84 / 0.42
+net standing current, both orientations      -0.17 / 0.15     -0.36 / 0.14
+orientation term (cancels over a half)       +3.2 / 11.5      +3.1 / 11.2
+input branches against each other            0.00 / 0.26      -0.02 / 0.23
+x units against mirror units                 -0.44 / 1.33     -0.44 / 1.16
+total (without the orientation term)         -0.90 / 1.42     -1.66 / 1.27
+==========================================  ===============  ===============
+
+The exchange leaves the x units against the mirror units as the largest random source (their follower
+thresholds and capacitors). The orientation term reaches 20 fC on one sample, about 0.29 of the feedback
+step, which the step fit's orientation term absorbs. The split's mean is about half of the column's, because
+the bench holds x at vb and leaves out the bucket, the comparator and the conversion's excursion of x.
+
+Note that the charge into x against V(x) grew with the mirror's charge: the x charge bench reads local
+slopes of -1.4 / -2.3 fC/V at typical, -3.5 / -4.1 at slow and -5.6 / -4.1 at fast (0.7 to 0.8 V and
+0.8 to 0.9 V) against the 2.1 fC/V of the Budgets table. The offset rows hold, but the budget is listed
+in signoff/pending with its attempts.

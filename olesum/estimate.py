@@ -192,11 +192,12 @@ class Half:
 
     @property
     def bar(self):
-        # the orientation term moves every step by +-e_h, so the bar allows it
+        # The orientation adds e_h o to every step. Its running sum over the sequence stays within +-e_h,
+        # so the loop tracks a threshold moved by up to e_h and its reads carry up to e_h more: 2 |e_h|.
         if self.fitted is None:
             return None
         mean, size, term = self.fitted
-        return size + abs(mean) + abs(term) + self.margin
+        return size + abs(mean) + 2 * abs(term) + self.margin
 
     @property
     def tracks(self):

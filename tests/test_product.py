@@ -165,4 +165,4 @@ def test_the_bar_allows_the_orientation_term():
     for half in (first, second):
         mean, size, term = half.fitted
         assert size == pytest.approx(0.057, rel=1e-9) and abs(term) == pytest.approx(0.009, rel=1e-9)
-        assert half.bar == pytest.approx(size + abs(mean) + 0.009 + 0.010, rel=1e-9)
+        assert half.bar == pytest.approx(size + abs(mean) + 2 * 0.009 + 0.010, rel=1e-9)

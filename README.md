@@ -16,27 +16,32 @@ olesum is a column-parallel incremental delta-sigma converter for a CMOS image s
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-21 at commit f77837b, with nothing else on the machine but three short block runs (under a minute each) in its first ten minutes. That run took 39 minutes 43 seconds on 8 cores and 10,625 s of ngspice time, and its planted fault was caught by the sleep current row. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
+All figures are from the schematic (no block is drawn yet), from `signoff sim` runs of the benches of `signoff/olesum.toml` on the cells of commit 51def89 (the control synthesised at commit c6f67e5 for the power and sleep benches), with CI's seeds. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Convert error, 128 cycles, 0.5 V (mV) | 10 at typical, 15 at every corner | 0.83 | 0.02 | 2.04 | met |
-| Offset sigma, 32 cycles (mV) | 1.0 | 0.47 | 0.37 | 0.81 | met |
-| Offset sigma, stretch (mV) | 0.5 | 0.47 | 0.37 | 0.81 | stretch, met at typical and slow |
-| Gain sigma over mean, same run | 0.015 | 0.0018 | 0.0021 | 0.0024 | met |
-| INL, five levels over 1.0 V, 32 cycles (mV) | 2.0 at typical | 1.06 | | | met |
-| Wake-up, 2 us after release (mV) | 1.0 | 0.27 | 0.47 | 0.28 | met |
-| Wake-up, 1 us after release, stretch (mV) | 1.0 | 0.27 | 0.25 | 0.22 | stretch, met |
-| Active power, both supplies (uW) | 100 at typical | 46.3 | | | met |
-| Power-down current, both supplies (uA) | 2 at fast and 85 C | | | 0.417 | met |
+| Convert error, 128 cycles, 0.5 V (mV) | 10 at typical, 15 at every corner | 1.19 | 2.54 | 1.28 | met |
+| Offset sigma, 32 cycles (mV) | 1.0 | 0.47 | 0.53 | 0.61 | met |
+| Offset sigma, stretch (mV) | 0.5 | 0.47 | 0.53 | 0.61 | stretch, met at typical |
+| Gain sigma over mean, same run | 0.015 | 0.0021 | 0.0010 | 0.0020 | met |
+| Input range: drift over headroom, 3-sigma | within +-0.48 | -0.30 | -0.26 | -0.39 | met |
+| INL, five levels over 1.0 V, 32 cycles (mV) | 2.0 at typical | 0.37 | | | met |
+| Wake-up, 2 us after release (mV) | 1.0 | 0.30 | 0.21 | 0.007 | met |
+| Wake-up, 1 us after release, stretch (mV) | 1.0 | 0.29 | 0.13 | 0.17 | stretch, met |
+| Active power, both supplies (uW) | 100 at typical | 57.6 | | | met |
+| Power-down current, both supplies (uA) | 2 at fast and 85 C | | | 0.42 | met |
 | DNL and missing codes at N = 1024, model gain | | | | | model not built, pending |
 | Control bench, reset test, flow | | | | | not built, pending |
 
-The wake-up conversions start from buckets discharged to ground, as after a long standby, and the wake-up deck runs at chgtol 1e-15, because under the column's chgtol of 1e-13 the difference of two single conversions moved by up to 1.2 mV with the step control alone (design failure notes).
+The input range row is the project's own: the drift that every cycle adds whatever the input, in volts of input, over the headroom of the feedback range (1.38 V) above the 1.0 V input range. Its mean, RMS and largest magnitude at each corner are -0.032 / 0.041 / -0.085 V at typical, -0.025 / 0.035 / -0.075 V at slow and -0.060 / 0.066 / -0.118 V at fast, so the headroom is 9.1, 10.9 and 5.7 times the RMS (input range note). `make drift` prints them after each CI run.
 
-Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason. Among them are the exchange loss (1.8 to 2.3 % at the corners against a 1 % budget), the offset margin (0.81 mV at fast against the 0.7 mV that the plan allows in CI so that another draw stays under 1.0 mV), the numerical check (not yet rerun on this column), the CI time (met in this run, on a faster machine than the earlier runs and without the drawn core) and the settling of vcasc at the fast, hot, low-supply crossing (1036 ns against 1 us).
+The product mode was run on transistors by `make product` (product-mode note): 1024-cycle conversions of 1.0 V at the three corners and on the fast mismatch sample with the largest drift all track, lie within 3 mV of their 128-cycle twins and read 1.98 / 0.77 / 3.69 mV and 1.63 mV off.
 
-The conversion decks force simulator time points every 0.5 ns across the comparator's strobe. Without them, under the column's tolerances, the comparator decided a 2 mV input by chance, so every conversion ran a decision pattern that the circuit would not make (design failure notes, and the comparator bench under the column's time steps in `benches/blocks/comparator_steps.sp`).
+The wake-up conversions start from buckets discharged to ground, as after a long standby, and the wake-up deck runs at chgtol 1e-15, because under the column's chgtol of 1e-13 the difference of two single conversions moved by up to 1.2 mV with the step control alone (design failure notes). The power deck limits its step to 0.5 ns, because the synthesised control at transistor level lost its phase sequence under longer steps. At 0.25 ns the same run reads 54.9 uW.
+
+Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason. Among them are the exchange loss, the numerical check (not yet rerun on this column), the CI time, the settling of vcasc at the fast, hot, low-supply crossing, the charge into x against V(x) (up to 5.6 fC/V at fast against 2.1 fC/V, while the offset rows hold), and the comparison of one conversion's decisions under the column's and under tight tolerances.
+
+The conversion decks force simulator time points every 0.5 ns across the comparator's strobe and every 1 ns from there to the clock edge where the control registers the decision. Without them, under the column's tolerances, the comparator decided a 2 mV input by chance, and at fast the latch lost its state in one long step before the register sampled it (design failure notes, and the comparator bench under the column's time steps in `benches/blocks/comparator_steps.sp`).
 
 ## Use
 
@@ -46,6 +51,7 @@ On a machine of the project's kind (the chip image, with ngspice, Icarus, Yosys,
 make convert      # one 128-cycle conversion at the typical corner: prints count, estimate and error
 make -j3 tight    # typical mismatch and linearity under the column's and under tight tolerances, outside CI (about 2.5 h)
 make crossings    # the block benches at the standard corners and at the crossings of the ranges, outside CI
+make drift        # mean, RMS and largest drift of each corner from the last signoff run
 make product MISMATCH_RUN=...   # 1024-cycle conversions at the corners and on the largest-drift fast sample, outside CI
 bash .ci/run      # installs what is missing, builds the logic, runs the tests and signoff
 ```
