@@ -209,3 +209,81 @@ The comparator bench also decides all 60 at typical, slow and fast.
 The x half delivers the same charge from one cycle to the next within 0.03 fC at every crossing.
 vcasc at fast_hot_low settles in 1036 ns, against 901 ns with the vcasc diode at L = 16 and the 1 us budget, because the longer diode has less transconductance on the same current.
 A diode at L = 16 fed with 1.25 times the current (the four stack devices at W = 0.525) gives 1.43 to 1.45 V at the corners and settles in 706 to 784 ns there and in 956 ns at fast_hot_low, but the x charge bench then reads -2.18 and -2.53 fC/V at fast and -2.03 and -2.20 fC/V at typical near vb, over the 2.1 fC/V budget, so it was not taken. The diode at L = 20 fed 1.25 times the current sits at 1.50 to 1.55 V and settles more slowly (1058 ns at fast_hot_low). A MIM capacitor of 20 or 35 fF from on to vcasc, which kicks vcasc up at wake-up, made it slower still (1107 and 1147 ns at fast_hot_low, and slower at the corners), because the tail, with a time constant of about 145 ns after vcasc is within 50 mV, sets the time and the capacitor lengthens it. The miss is listed in signoff/pending with these three attempts.
+
+Exchanged mirror, fixed reference units and the longer strobe points
+--------------------------------------------------------------------
+
+The mirror (its pair and standing sources exchanged by orient) and the strobe time points (now running to
+the register's clock edge) changed again, so their block benches were run at the crossings on the cells of
+commit 51def89 with ``signoff sim benches/crossings.toml``. The mirror bench holds orient high for the whole
+run, as its deck says. The comparator bench under the column's step limit ran at all seven corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - slow_low_rc
+     - fast_high_rc
+   * - Mirror k on 120 fC, out at 0.8 V
+     - 0.9996
+     - 1.0000
+     - 0.9996
+     - 0.9998
+   * - Mirror k, out at 0.35 V
+     - 0.995
+     - 0.992
+     - 0.995
+     - 0.987
+   * - Mirror input peak (V)
+     - 1.008
+     - 0.839
+     - 1.008
+     - 0.839
+   * - Net standing charge a cycle (fC)
+     - 0.001
+     - -0.06
+     - 0.001
+     - -0.22
+   * - Comparator decisions correct of 60 (30 mV and 2 mV)
+     - 60
+     - 60
+     - 60
+     - 60
+
+The comparator bench also decides all 60 at typical, slow and fast.
+The reference path bench (0.1 ns steps at reltol 1e-5, about 15 min a run) ran at typical and at the four
+crossings, the crossings beside the last 20 minutes of the CI run, when that run had only its three wake-up
+runs left. It was not run at slow or fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference path figure
+     - typical
+     - slow_cold
+     - fast_hot_low
+     - slow_low_rc
+     - fast_high_rc
+   * - Mirror units' charge, d = 1 less d = 0 (fC)
+     - -0.02
+     - 0.00
+     - -0.04
+     - -0.02
+     - -0.02
+   * - x units' mean less mirror units (fC)
+     - -0.13
+     - -0.18
+     - -0.23
+     - -0.18
+     - -0.05
+   * - Feedback step, d = 1 (C (VREF1 - VREF2) of 50 fF)
+     - 1.10
+     - 1.26
+     - 1.26
+     - 1.10
+     - 1.44
+
+The mirror never sees the decision, and the two sides stay within a quarter of a femtocoulomb of each
+other, which is 5 mV of input.

@@ -44,18 +44,20 @@ def test_corners_are_kept_apart(tmp_path):
     assert sorted(grouped) == ["fast", "typical"] and len(grouped["typical"]) == 2
 
 
-def test_missing_figure_fails(tmp_path):
-    run = tmp_path / "fast_sample_1"
+def write_log(folder, text):
+    run = folder / "fast_sample_1"
     run.mkdir()
-    (run / "post.log").write_text("drift_v = 0.01\n")
+    (run / "post.log").write_text(text)
+
+
+def test_missing_figure_fails(tmp_path):
+    write_log(tmp_path, "drift_v = 0.01\n")
     with pytest.raises(RecordError, match="headroom_v"):
         drift.samples(tmp_path)
 
 
 def test_garbled_figure_fails(tmp_path):
-    run = tmp_path / "fast_sample_1"
-    run.mkdir()
-    (run / "post.log").write_text("drift_v = 0.0x1\nheadroom_v = 0.2\n")
+    write_log(tmp_path, "drift_v = 0.0x1\nheadroom_v = 0.2\n")
     with pytest.raises(RecordError, match="unreadable"):
         drift.samples(tmp_path)
 

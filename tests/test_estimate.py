@@ -183,41 +183,37 @@ def test_record_round_trip(tmp_path):
     assert numpy.allclose(again.x, record.x) and numpy.allclose(again.time, record.time)
 
 
-def test_post_prints_the_convert_error(tmp_path, capsys):
-    record, *_ = synthetic.record(32, 0.5)
-    synthetic.write(tmp_path / "record.dat", record)
-    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vreset=1.3 vimage=0.8 vref1=1.5 vref2=0.3 reference_ratio=1\n")
+def convert_folder(folder, parameters, volts=0.5):
+    record, *_ = synthetic.record(32, volts)
+    synthetic.write(folder / "record.dat", record)
+    (folder / "run.sp").write_text(f"title\n.param cycles=32 {parameters}\n")
+
+
+def printed_convert(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+
+
+# the same record read with C_REF = 1.15 C stands for 1.15 times the input
+@pytest.mark.parametrize("ratio, vimage, volts", [(1, 0.8, 0.5), (1.15, 0.725, 0.575)])
+def test_post_prints_the_convert_error(tmp_path, capsys, ratio, vimage, volts):
+    convert_folder(tmp_path, f"vreset=1.3 vimage={vimage} vref1=1.5 vref2=0.3 reference_ratio={ratio}")
     post.main(["convert", str(tmp_path)])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    printed = printed_convert(capsys)
     assert float(printed["error_mv"]) == pytest.approx(0.0, abs=1e-3)
-    assert float(printed["estimate_v"]) == pytest.approx(0.5, abs=1e-6)
+    assert float(printed["estimate_v"]) == pytest.approx(volts, abs=1e-6)
 
 
 def test_post_without_deck_parameters_fails(tmp_path):
-    record, *_ = synthetic.record(32, 0.5)
-    synthetic.write(tmp_path / "record.dat", record)
-    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vref1=1.5 vref2=0.3 reference_ratio=1\n")
+    convert_folder(tmp_path, "vref1=1.5 vref2=0.3 reference_ratio=1")
     with pytest.raises(SystemExit, match="vreset"):
         post.main(["convert", str(tmp_path)])
 
 
 def test_post_without_the_reference_ratio_fails(tmp_path):
-    record, *_ = synthetic.record(32, 0.5)
-    synthetic.write(tmp_path / "record.dat", record)
-    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vreset=1.3 vimage=0.8 vref1=1.5 vref2=0.3\n")
+    convert_folder(tmp_path, "vreset=1.3 vimage=0.8 vref1=1.5 vref2=0.3")
     with pytest.raises(SystemExit, match="reference_ratio"):
         post.main(["convert", str(tmp_path)])
 
-
-def test_reference_ratio_scales_the_input(tmp_path, capsys):
-    # the same record read with C_REF = 1.15 C stands for 1.15 times the input
-    record, *_ = synthetic.record(32, 0.5)
-    synthetic.write(tmp_path / "record.dat", record)
-    (tmp_path / "run.sp").write_text("title\n.param cycles=32 vreset=1.3 vimage=0.725 vref1=1.5 vref2=0.3 reference_ratio=1.15\n")
-    post.main(["convert", str(tmp_path)])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert float(printed["estimate_v"]) == pytest.approx(0.575, abs=1e-6)
-    assert float(printed["error_mv"]) == pytest.approx(0.0, abs=1e-3)
 
 
 def test_post_mismatch_gives_offset_and_gain(tmp_path, capsys):

@@ -16,7 +16,7 @@ olesum is a column-parallel incremental delta-sigma converter for a CMOS image s
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from `signoff sim` runs of the benches of `signoff/olesum.toml` on the cells of commit 51def89 (the control synthesised at commit c6f67e5 for the power and sleep benches), with CI's seeds. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
+All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-22 at commit defeaad. That run took 46 minutes 20 seconds on 8 cores and 12,078 s of ngspice time, the longest run a 1,992 s wake-up run, and its planted fault was caught by the sleep current row. Four reference path block runs shared the machine with its last 25 minutes, when only its three wake-up runs were left. Every figure but the sleep current repeats the `signoff sim` runs made before it on the same cells. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ All figures are from the schematic (no block is drawn yet), from `signoff sim` r
 | Wake-up, 2 us after release (mV) | 1.0 | 0.30 | 0.21 | 0.007 | met |
 | Wake-up, 1 us after release, stretch (mV) | 1.0 | 0.29 | 0.13 | 0.17 | stretch, met |
 | Active power, both supplies (uW) | 100 at typical | 57.6 | | | met |
-| Power-down current, both supplies (uA) | 2 at fast and 85 C | | | 0.42 | met |
+| Power-down current, both supplies (uA) | 2 at fast and 85 C | | | 0.44 | met |
 | DNL and missing codes at N = 1024, model gain | | | | | model not built, pending |
 | Control bench, reset test, flow | | | | | not built, pending |
 
