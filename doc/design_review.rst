@@ -219,7 +219,7 @@ The column that met the offset at every corner was rerun from its own configurat
    * - Under the column's tolerances and a 20 ns step limit the comparator bench resolved a 30 mV input wrongly in 10 of 60 strobes at slow and cold, while about 10 % of the loop's strobes see under 3 mV.
      - serious
      - Every conversion deck forces time points every 0.5 ns from 15 to 30 ns after each phi1 clock edge (``benches/common/strobe_grid.spice``), across the strobe and the regeneration at every corner. Without it the comparator alone decides 2 mV wrongly in 14 or 15 of 30 strobes at the three corners, and a 1 ns grid still decides every 2 mV strobe wrongly at fast. With a 1 ns grid a 32-cycle mismatch deck took 6 to 8 % more CPU than without it (typical, slow and fast, run side by side). The 0.5 ns grid was not timed against a run without it on the same machine.
-     - ``benches/blocks/comparator_steps.sp`` (60 strobes at 30 mV and 2 mV under the column's step limit and tolerances) at the three corners and the four crossings, and ``make crossings``. The comparison of one zero-input conversion's decisions under the column's and under tight tolerances is not run yet (pending as decision_check).
+     - ``benches/blocks/comparator_steps.sp`` (60 strobes at 30 mV and 2 mV under the column's step limit and tolerances) at the three corners and the four crossings, and ``make crossings``. One zero-input conversion at typical (``python3 -m olesum.decisions``) takes the tight run's decisions from cycle 3 under the column's tolerances, where the first strobe sees -0.22 mV, and all 32 under chgtol 1e-15 at 2.1 times the CPU (pending as decision_check).
    * - The product mode has never run on transistors. A 1024-cycle conversion that overloads in its first half still lands within the 15 mV of the convert row.
      - serious
      - 1024-cycle conversions of 1.0 V on transistors at each corner and on the sample with the largest drift, each tracking, within 3 mV of its 128-cycle twin and within the convert row's limit.

@@ -247,3 +247,7 @@ C_REF is now 1.15 C (the reference units' capacitors 5.24 um square), which wide
 With the orientation and select_m registers added, the power bench read 31.6 uW at typical where the column had read 46.3 uW. The phase requests came out irregular: a posedge flip-flop of the phase counter changed on a falling clock edge.
 The synthesised clock gate was the smallest AND (and2_0) driving all 36 flip-flops, and its slow edges let the transmission-gate flip-flops race through. The same netlist is correct in Icarus, where cells have no delay, and the result at transistor level also changed with the step limit (125 uW at 1 ns, 57.6 uW and a regular sequence at 0.5 ns with a stronger gate).
 Synthesis now gives the clock gate the largest AND (and2_4), and the power deck limits its step to 0.5 ns so that every flip-flop is resolved.
+
+**One zero-input conversion still swaps its first two decisions.**
+Under the column's tolerances and under reltol 1e-4 and chgtol 1e-16 the 32-cycle zero-input conversion at typical took the same decisions from cycle 3 on, with the strobe time points to 30 ns and again with them to 50 ns. The first strobe sees the reset residue (-0.22 mV under the column's tolerances, -0.27 mV under tight ones), a tenth of the comparator's 2 mV budget, and the column's chgtol decides it the other way.
+The same deck at chgtol 1e-15 takes all 32 decisions of the tight run, at 2.1 times the CPU, which the 48 mismatch runs of CI can't afford within its time. The comparison stays listed.
