@@ -13,6 +13,7 @@ XPO4 source_b vbp out_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as
 * STANDING SOURCE EXCHANGE
 * orient high: source a feeds in and source b feeds out, orient low the reverse. The cascodes keep the
 * switches off in and out, and their gates on vss leave the sources over 1 V of drain swing at slow.
+* Their wells are on vdd, which holds their sources above 1.3 V, so their drains on x add almost nothing to G.
 XSA1 cascode_in orient_b source_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ carries 0.4 uA only
 XSA2 cascode_out orient_b source_b vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XSB1 cascode_in orient source_b vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04

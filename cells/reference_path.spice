@@ -21,7 +21,6 @@ XMPi xfer xfer_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=0.5 ad=1.68 as=1.6
 Cw_pre pre_b vss 5f  $ estimate: wire to four units
 Cw_xfer xfer vss 5f  $ estimate: wire to four units
 Cw_xfer_b xfer_b vss 5f  $ estimate: wire to four units
-
 .ends reference_path
 
 * PHASE GATE

@@ -182,7 +182,7 @@ def check_orientation(cycle_reads):
 
 @dataclasses.dataclass
 class Half:
-    """Decisions and bucket reads of one half against the bar D_v + |m_h| + margin that a tracking loop keeps."""
+    """Decisions and bucket reads of one half against the bar D_v + |m_h| + 2 |e_h| + margin that a tracking loop keeps."""
 
     ones: int
     zeros: int

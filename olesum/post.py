@@ -13,7 +13,7 @@ from . import estimate as est
 DECK = "run.sp"
 RECORD = "record.dat"
 INPUT_RANGE_V = 1.0   # V_RESET - V_IMAGE from 0.3 to 1.3 V levels
-TRACKING_MARGIN_V = 10e-3  # above D_v + |m_h|
+TRACKING_MARGIN_V = 10e-3  # above D_v + |m_h| + 2 |e_h|
 
 
 def deck_parameters(path):
@@ -39,12 +39,15 @@ def need(parameters, *names):
     return [parameters[name] for name in names]
 
 
-def converted(folder):
-    """(parameters, [(reads, cycles)]) of every conversion in the run's record, in time order."""
+def recorded(folder, expected):
+    """(parameters, record, [edges]) of a run whose record must hold the expected number of conversions."""
     parameters = deck_parameters(folder / DECK)
     cycles = int(need(parameters, "cycles")[0])
     record = est.read_record(folder / RECORD)
-    return parameters, [est.reads(record, edges) for edges in est.conversions(record, cycles)]
+    groups = est.conversions(record, cycles)
+    if len(groups) != expected:
+        raise est.RecordError(f"expected {expected} conversions, the record holds {len(groups)}")
+    return parameters, record, groups
 
 
 def show(name, value):
@@ -63,10 +66,8 @@ def describe(prefix, result, volts):
 
 
 def one_conversion(folder, expected):
-    parameters, runs = converted(folder)
-    if len(runs) != expected:
-        raise est.RecordError(f"expected {expected} conversions, the record holds {len(runs)}")
-    return parameters, runs, feedback_range(parameters)
+    parameters, record, groups = recorded(folder, expected)
+    return parameters, [est.reads(record, edges) for edges in groups], feedback_range(parameters)
 
 
 def feedback_range(parameters):
@@ -136,15 +137,10 @@ def wakeup(folder):
 
 
 def product(folder):
-    parameters = deck_parameters(folder / DECK)
-    cycles = int(need(parameters, "cycles")[0])
+    parameters, record, (edges,) = recorded(folder, 1)
+    cycles = int(parameters["cycles"])
     vreset, vimage = need(parameters, "vreset", "vimage")
     full_scale = feedback_range(parameters)
-    record = est.read_record(folder / RECORD)
-    found = est.conversions(record, cycles)
-    if len(found) != 1:
-        raise est.RecordError(f"expected one conversion, the record holds {len(found)}")
-    edges = found[0]
     run = est.reads(record, edges)
     during = (record.time >= edges[0]) & (record.time <= edges[-1])
 

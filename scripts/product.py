@@ -10,6 +10,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from olesum import drift  # noqa: E402
+from olesum.estimate import RecordError  # noqa: E402
+
 CONFIG = "signoff/olesum.toml"
 LIMITS = ROOT / "signoff/olesum.limits.toml"
 DECK = ROOT / "benches/product.sp"
@@ -17,7 +21,6 @@ LOGIC = ROOT / "build/olesum_control.vvp"
 CORNERS = ("typical", "slow", "fast")
 LENGTHS = (1024, 128)
 TWIN_MV = 3.0       # 1024-cycle estimate against its 128-cycle twin
-DRIFT = re.compile(r"(?m)^drift_v = (\S+)\s*$")
 FIGURE = re.compile(r"(?m)^([A-Za-z_]\w*) = (\S+)\s*$")
 ELAPSED = re.compile(r"Total elapsed time \(seconds\) = ([0-9.]+)")
 NGSPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|Timestep too small|simulation\(s\) aborted")
@@ -31,23 +34,14 @@ class ProductError(RuntimeError):
 
 def largest_drift(mismatch_run):
     """(folder, drift_v) of the fast sample with the largest |drift_v|. Every fast sample must have one."""
-    folders = sorted(Path(mismatch_run).glob("fast_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if not folders:
+    try:
+        rows = drift.samples(mismatch_run).get("fast")
+    except RecordError as error:
+        raise ProductError(str(error)) from None
+    if not rows:
         raise ProductError(f"no fast_sample_K folders in {mismatch_run}")
-    drifts = {}
-    for folder in folders:
-        try:
-            found = DRIFT.findall((folder / "post.log").read_text())
-        except OSError as error:
-            raise ProductError(f"{folder}: {error}") from None
-        if len(found) != 1:
-            raise ProductError(f"{folder}/post.log holds {len(found)} drift_v lines, not one")
-        try:
-            drifts[folder] = float(found[0])
-        except ValueError:
-            raise ProductError(f"{folder}/post.log: drift_v is not a number: {found[0]}") from None
-    worst = max(drifts, key=lambda folder: abs(drifts[folder]))
-    return worst, drifts[worst]
+    _, _, worst, sample, _ = drift.summary(rows)
+    return Path(mismatch_run) / f"fast_sample_{sample}", worst
 
 
 def logical_lines(text):

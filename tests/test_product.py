@@ -135,7 +135,7 @@ def test_sample_deck_without_its_sources_fails():
 def test_largest_drift_needs_every_sample(tmp_path):
     for sample, drift in ((1, 0.12), (2, -0.31), (3, 0.2)):
         (tmp_path / f"fast_sample_{sample}").mkdir()
-        (tmp_path / f"fast_sample_{sample}" / "post.log").write_text(f"offset_mv = 0.1\ndrift_v = {drift}\n")
+        (tmp_path / f"fast_sample_{sample}" / "post.log").write_text(f"offset_mv = 0.1\ndrift_v = {drift}\nheadroom_v = 0.38\n")
     folder, drift = product.largest_drift(tmp_path)
     assert folder.name == "fast_sample_2" and drift == -0.31
     (tmp_path / "fast_sample_4").mkdir()
