@@ -4,12 +4,14 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/olesum.toml
+CORE_CONFIG := signoff/core.toml
+PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= typical
 export TMPDIR := /tmp
 
-.PHONY: all logic test cpu drift convert tight crossings product clean
+.PHONY: all logic layout test cpu drift convert tight crossings product clean
 
-all: logic
+all: logic layout
 
 # LOGIC
 logic: build/olesum_control.vvp build/olesum_control.spice
@@ -29,13 +31,28 @@ build/olesum_control.spice: build/olesum_control.json scripts/netlist_spice.py
 build:
 	mkdir -p build
 
+# LAYOUT
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.tcl layout/capacitors.tcl layout/units.tcl layout/mirror.tcl
+	mkdir -p build/gds
+	rm -f $@; magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/gds/core.log 2>&1 || { tail -20 build/gds/core.log; exit 1; }
+	test -s $@
+
 # CHECKS
-test: logic
+test: logic layout
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 cpu:
+	$(PYTHON) scripts/bench_cpu.py build/signoff/core/spec
 	$(PYTHON) scripts/bench_cpu.py build/signoff/olesum/spec
+
+doc/core_layout.png: build/gds/core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/core.gds $@
 
 drift:
 	$(PYTHON) -m olesum.drift build/signoff/olesum/spec/mismatch

@@ -20,14 +20,14 @@ Vpd pd 0 pwl(0 0 5n 0 6n {vdd_logic} 100n {vdd_logic} 101n 0)
 Vsoc soc 0 pwl(0 0 {t_soc} 0 {t_soc+1n} {vdd_logic} {t_soc+100n} {vdd_logic} {t_soc+101n} 0)
 
 .tran 1n {t_stop} 0 20n
-.save v(xcol.xblocks.mirror_in)
+.save v(xcol.xblocks.xcore.mirror_in)
 .control
 run
 rusage all
 meas tran x_min_v min v(xcol.x) from=3.63u to=55u
 meas tran x_max_v max v(xcol.x) from=3.63u to=55u
-meas tran mirror_in_min_v min v(xcol.xblocks.mirror_in) from=3.63u to=55u
-meas tran mirror_in_max_v max v(xcol.xblocks.mirror_in) from=3.63u to=55u
+meas tran mirror_in_min_v min v(xcol.xblocks.xcore.mirror_in) from=3.63u to=55u
+meas tran mirror_in_max_v max v(xcol.xblocks.xcore.mirror_in) from=3.63u to=55u
 set wr_singlescale
 wrdata record.dat v(req0) v(xcol.xblocks.steer) v(xcol.x) v(xcol.r) v(xcol.xblocks.orient)
 .endc

@@ -43,6 +43,18 @@ XCA39 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCA40 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCA41 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCA42 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA43 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA44 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA45 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA46 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA47 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA48 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA49 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA50 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA51 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA52 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA53 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCA54 top_a vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * BUCKET B
 XCB1 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -87,10 +99,22 @@ XCB39 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCB40 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCB41 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCB42 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB43 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB44 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB45 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB46 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB47 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB48 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB49 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB50 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB51 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB52 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB53 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCB54 top_b vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * EXCHANGE SWITCHES
 * Each set is gated by the signal that falls first out of level_up, so it opens before the other set closes.
-XSAX x exchange_b top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ Ron about 2 kOhm at slow, 2.1 pF settles in 35 ns, inside phi1
+XSAX x exchange_b top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ Ron about 2 kOhm at slow, 2.7 pF settles in 45 ns, inside phi1
 XSBR r exchange_b top_b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XSBX x exchange top_b vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XSAR r exchange top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
@@ -100,10 +124,4 @@ XSAR r exchange top_a vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 p
 XRA top_a reset vb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ vb drive sets the reset time, not this switch
 XRB top_b reset vb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* WIRING
-* The MIM bottom plates sit on vss, so no bottom-plate parasitic is added.
-Cw_a top_a vss 25f $ estimate: top-plate wire of bucket A
-Cw_b top_b vss 25f $ estimate: top-plate wire of bucket B
-Cw_x x vss 4f $ estimate: wire
-Cw_r r vss 4f $ estimate: wire
 .ends bucket

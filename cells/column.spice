@@ -2,17 +2,17 @@
 + req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l select_m_l reset_l on_l decision
 Xblocks vdd vdd_logic vss v_reset v_image vref1 vref2
 + req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l select_m_l reset_l on_l decision
-+ x x x x x r column_blocks
++ x x r column_blocks
 
 * ROUTING OF THE BUCKET NODES
-Cw_x x vss 6f  $ estimate: x from the branch and mirror to the buckets and comparator
-Cw_r r vss 4f  $ estimate: r from the buckets to the comparator
+Cw_x x vss 3f  $ estimate: x from the core's edge to the comparator
+Cw_r r vss 3f  $ estimate: r from the core's edge to the comparator
 .ends column
 
-* Each block reaches x through its own port, so that a bench can meter them one by one.
+* The core and the comparator reach x through their own ports, so that a bench can meter them.
 .subckt column_blocks vdd vdd_logic vss v_reset v_image vref1 vref2
 + req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l select_m_l reset_l on_l decision
-+ x_mirror x_branch x_reference x_comparator x_bucket r
++ x_core x_comparator r
 
 * LEVEL SHIFTERS UP
 XUR1 vdd vdd_logic vss req1_l req1 req1_b level_up
@@ -32,22 +32,17 @@ XPH vdd vss req1 req2 req3 req4 phi1 phi2 phi3 phi4 phi1_b phi2_b phi3_b phi4_b 
 
 * INPUT PATHS
 XSW vdd vss v_reset v_image gate_l gate_r swap swap_b path_swap
-XBL vdd vss gate_l mirror_in phi1_b phi2 phi2_b input_branch
-XBR vdd vss gate_r x_branch phi1_b phi2 phi2_b input_branch
 
-* REFERENCE PATH
-XREF vdd vss vref1 vref2 phi1 phi2 phi3 phi4 steer steer_b select_m select_m_b mirror_in x_reference reference_path
+* CORE
+* Both input branches, the reference path, the mirror and the buckets, drawn as one cell.
+XCORE vdd vss gate_l gate_r vref1 vref2 phi1 phi1_b phi2 phi2_b phi3 phi4 steer steer_b
++ select_m select_m_b orient orient_b vcasc vbp vb reset exchange exchange_b x_core r core
 
-* MIRROR, BUCKETS AND BIAS
-XMIR vdd vss mirror_in x_mirror vcasc vbp orient orient_b mirror
-XBKT vss x_bucket r vb reset reset_b exchange exchange_b bucket
+* BIAS
 XBIAS vdd vss on on_b vbp vcasc vb bias
 
 * DECISION
 XCMP vdd vss r x_comparator strobe decision_h decision_h_b comparator
 XDN vdd_logic vss decision_h decision level_down
-
-* ROUTING BETWEEN BLOCKS
-Cw_mirror_in mirror_in vss 5f  $ estimate: left branch and reference drain to the mirror
 
 .ends column_blocks

@@ -40,11 +40,4 @@ XNA2 drain_b orient tail_out vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 a
 XNB1 drain_a orient_b tail_out vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XNB2 drain_b orient_b tail_in vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* WIRING
-Cw_in in vss 5f $ estimate: wire
-Cw_out out vss 3f $ estimate: wire inside the cell
-Cw_drain_a drain_a vss 2f $ estimate: wire to the switches
-Cw_drain_b drain_b vss 2f $ estimate: wire to the switches
-Cw_source_a source_a vss 2f $ estimate: wire to the switches
-Cw_source_b source_b vss 2f $ estimate: wire to the switches
 .ends mirror

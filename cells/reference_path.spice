@@ -18,9 +18,6 @@ XPRE vdd vss phi1 phi3 pre_b reference_nor
 XXFR vdd vss phi2 phi4 xfer_b reference_nor
 XMNi xfer xfer_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=0.5 ad=0.84 as=0.84 pd=4 ps=4  $ drives four transfer NMOS gates, keeps the phase gap over 4 ns at fast
 XMPi xfer xfer_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=0.5 ad=1.68 as=1.68 pd=6.8 ps=6.8  $ twice the NMOS
-Cw_pre pre_b vss 5f  $ estimate: wire to four units
-Cw_xfer xfer vss 5f  $ estimate: wire to four units
-Cw_xfer_b xfer_b vss 5f  $ estimate: wire to four units
 .ends reference_path
 
 * PHASE GATE
@@ -40,11 +37,9 @@ XMPb out b stack vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.72 as=0.72 pd
 XMN1 vref1 select gate vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  $ with XMP1 settles the follower gate in a few ns
 XMP1 vref1 select_b gate vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  $ the NMOS alone is weak at 1.5 V
 XMN2 vref2 select_b gate vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  $ passes 0.3 V alone
-Cw_gate gate vss 2f  $ estimate: wire
 
 * PACKET CAPACITOR
-XC1 top vss sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24 $ C_REF = 1.15 C with the top-plate and n-well parasitics, so the feedback range is 1.38 V
-Cw_top top vss 2f  $ estimate: top-plate wire and via
+XC1 top vss sky130_fd_pr__cap_mim_m3_1 w=4.68 l=4.68 $ C_REF = 1.15 C with the extracted top-plate wiring of about 12 fF, so the feedback range is 1.38 V
 
 * PRECHARGE
 XMP3 top pre_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  $ as the input branch, settles the top plate in a few ns
@@ -55,7 +50,5 @@ XMP4 top xfer_b source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 
 
 * FOLLOWER
 XMF drain gate source source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2 ps=9.2  $ the input follower, so the packet slopes match and DIBL on x stays small
-Cwell source vss 7f  $ estimate: follower n-well to substrate
-Cw_source source vss 1f  $ estimate: wire
 
 .ends reference_half

@@ -45,7 +45,7 @@ First review
    * - The lock gives the drawn core no configuration, so a layout fault can only be caught through a simulated row.
      - serious
      - A configuration of kind analog for the core, with its own locked limits, once the core's ports are fixed.
-     - Pending with the layout.
+     - ``signoff/core.toml``: DRC, LVS and extraction of the drawn core, its gain row, and the planted layout fault, in CI.
 
 Minor findings taken into the plan: the NOR latch after the PMOS-input StrongARM, the extra phi1 before done, bucket_reset low in sleep, the clock input buffer in the sleep budget, magnitudes for rows with a lone max, and count = n1 - n2 = M/2 as the code for DNL.
 

@@ -251,3 +251,37 @@ Synthesis now gives the clock gate the largest AND (and2_4), and the power deck 
 **One zero-input conversion still swaps its first two decisions.**
 Under the column's tolerances and under reltol 1e-4 and chgtol 1e-16 the 32-cycle zero-input conversion at typical took the same decisions from cycle 3 on, with the strobe time points to 30 ns and again with them to 50 ns. The first strobe sees the reset residue (-0.22 mV under the column's tolerances, -0.27 mV under tight ones), a tenth of the comparator's 2 mV budget, and the column's chgtol decides it the other way.
 The same deck at chgtol 1e-15 takes all 32 decisions of the tight run, at 2.1 times the CPU, which the 48 mismatch runs of CI can't afford within its time. The comparison stays listed.
+
+Drawn core
+----------
+
+**The top-plate wiring pulled the core's gain 3 to 4 % high.**
+The first drawn core carried about 13 fF of extracted wiring on every packet capacitor's top plate (the transfer gates' and precharge switch's diffusion, the pad and the wire from the array), where the schematic had 2 fF.
+It adds almost the same to C and C_REF, which lowers their ratio, and the core bench read a gain of 1.0341 / 1.0272 / 1.0395 (typical / slow / fast) against the ratio of 1.15 that the estimate takes.
+Moving the clock tracks away from the top-plate wires cut their coupling to clocks but not the total.
+The reference capacitors were first resized by interpolation between extracted runs: 5.35 um read 0.980 / 0.977 / 0.980, 5.30 um 0.995 / 0.992 / 0.995 and 5.28 um 1.0007 / 0.9976 / 1.0011. The next note shrank all six packet capacitors, and 4.29 um (input) with 4.68 um (reference) reads 0.99990 / 0.99559 / 1.00003 with the final buckets.
+
+**The offset sigma at fast missed its limit on the extracted core.**
+With the reference capacitors at 5.28 um every row held on the extracted core except the offset sigma at fast, 1.056 mV against 1.0 (0.67 mV at typical, 0.54 mV at slow; the first full sign-off run on the drawn core).
+A fit of each sample's offset against its bucket state at the exchange, B_mid, gave -0.027 mV per mV at fast and under 0.005 at typical and slow, where the schematic had +0.005 at fast.
+Diagnostic runs on the schematic at fast (same draw, 16 samples) located it: 10 fF more on x moved the mean offset by -0.8 mV and left the slope at -0.002, while 11 fF more on every packet capacitor's top plate moved the slope from -0.010 to -0.021.
+Larger packets move x further inside each phase, into the region where the charge that reaches x depends on V(x), and that dependence turns B_mid into an offset.
+Attempt 1, all six packet capacitors shrunk so that the packets return to their schematic size (4.29 um and 4.68 um): slope -0.022, offset sigma 1.110 mV at fast (another mismatch draw, since the extraction numbers the devices anew).
+Attempt 2, both buckets from 42 to 54 units (2.1 to 2.7 pF), which scales the charge error of x and the exchange loss by 0.78: slope 0.000, offset sigma 0.850 mV at fast. It was taken, at the cost of 56 um of column height. The mean offset of -2.6 mV at fast is shared by every column, so it is no part of the sigma.
+Attempt 3, 66 units (3.3 pF): slope -0.007, offset sigma 0.961 mV, not taken. Each extraction numbers the devices anew and so draws another mismatch sample, and the draw-to-draw scatter of a 16-sample sigma (about 18 %) is as large as the difference between attempts 2 and 3.
+With the follower wells of the next note added to attempt 2, the mismatch runs read an offset sigma of 0.457 / 0.453 / 0.663 mV (typical / slow / fast), inside the 0.7 mV that the plan keeps for CI, and a mean offset of -2.3 / -1.5 / -2.6 mV.
+
+**The follower source nodes were over their budget.**
+The first drawn core extracted 8.6 to 9.2 fF on each follower's source node against the 8 fF of the plan, most of it the n-well of the generator's full guard ring (32 um2), which is tied to the source.
+Attempt 1, a more compact branch cell drawn as a variant: 8.4 to 8.7 fF. Attempt 2, the ring's contacts on one side only: no change, since the ring sets the well. Attempt 3, the follower drawn without a ring and its well tied by one tap strip on the source side, in a well of 19 um2: 5.4 to 5.7 fF, taken.
+
+**A cell's outline came out twice its size.**
+The first units cells set Magic's FIXED_BBOX property from ``box values``, which Magic reads in other units, and the GDS carried a boundary of twice the outline, so the core read 46.2 um wide.
+The property is gone, and every cell is placed by its origin (``getcell CELL child 0 0 parent X Y``).
+
+**The mirror's lower stack reached vdd only through its n-well.**
+The tap strip under the PMOS stacks, which is the source of XPO1, was joined to the vdd pad through the well alone, so the sign-off LVS refused it although Netgen matched the cell.
+An m2 strap now joins the two tap strips. The same cell also broke the KLayout deck's hvi spacing at the ends of the stack rows, where the generated thick-oxide areas of neighbouring rows stood 0.22 um apart, and its n-well now covers the whole row length.
+
+**Stubs narrower than their via pads made m3 notches.**
+The first band wiring ran 0.4 um m3 stubs between 0.5 um via pads, which left 0.25 um notches that both DRC decks read as m3 spacing errors. The stubs are now as wide as the pads.

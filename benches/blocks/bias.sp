@@ -1,5 +1,10 @@
 olesum bias block: wake-up from sleep into the mirror and both buckets
 
+* DRAWN CELLS
+* Leaf cells of the drawn core, which the sign-off configuration lists only as the core.
+.include cells/mirror.spice
+.include cells/bucket.spice
+
 * SUPPLIES
 vsup vdd 0 {vdd}
 vsup_mirror vdd_mirror 0 {vdd}

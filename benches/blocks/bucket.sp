@@ -1,5 +1,9 @@
 olesum bucket block: reset from 0 V, exchange of a 40 mV loop state
 
+* DRAWN CELLS
+* Leaf cells of the drawn core, which the sign-off configuration lists only as the core.
+.include cells/bucket.spice
+
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
 von on_src 0 {vdd}

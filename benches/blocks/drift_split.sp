@@ -1,5 +1,11 @@
 olesum drift split: charge per cycle into x from each source of the drift, one mismatch sample a run
 
+* DRAWN CELLS
+* Leaf cells of the drawn core, which the sign-off configuration lists only as the core.
+.include cells/input_branch.spice
+.include cells/reference_path.spice
+.include cells/mirror.spice
+
 * The sources differ by tenths of a femtocoulomb per cycle, and reltol sets the error of the k term. At
 * typical without mismatch the total moves by 0.5 fC from reltol 1e-4 to 1e-5, and 1e-6 is within 0.04 fC
 * of 1e-7. chgtol stays at 1e-16, because 1e-17 made the run seven times as long for under 0.01 fC.

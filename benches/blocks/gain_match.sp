@@ -1,5 +1,10 @@
 gain_match block bench
 
+* DRAWN CELLS
+* Leaf cells of the drawn core, which the sign-off configuration lists only as the core.
+.include cells/input_branch.spice
+.include cells/reference_path.spice
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vdd_logic vdd_logic 0 {vdd_logic}

@@ -1,5 +1,9 @@
 input_branch block bench
 
+* DRAWN CELLS
+* Leaf cells of the drawn core, which the sign-off configuration lists only as the core.
+.include cells/input_branch.spice
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0

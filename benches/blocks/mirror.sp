@@ -1,5 +1,9 @@
 olesum mirror block: charge gain, settling within a phase and standing drift
 
+* DRAWN CELLS
+* Leaf cells of the drawn core, which the sign-off configuration lists only as the core.
+.include cells/mirror.spice
+
 * i(vout) is the difference of two 0.4 uA currents and the figures are tenths of a femtocoulomb, so the
 * tolerances are tightened well below the deck defaults.
 .option chgtol=1e-18 reltol=1e-5

@@ -1,5 +1,9 @@
 olesum mirror block: share of a follower packet carried into the next cycle
 
+* DRAWN CELLS
+* Leaf cells of the drawn core, which the sign-off configuration lists only as the core.
+.include cells/mirror.spice
+
 * The carried share is read as a few attocoulombs out of the difference of two 0.4 uA currents, so the
 * tolerances are tightened well below the deck defaults.
 .option chgtol=1e-18 reltol=1e-6 abstol=1e-15 vntol=1e-8

@@ -1,5 +1,9 @@
 reference_path block bench
 
+* DRAWN CELLS
+* Leaf cells of the drawn core, which the sign-off configuration lists only as the core.
+.include cells/reference_path.spice
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -31,24 +31,21 @@ Vx x_hold 0 pwl(0 0.4
 Vr_offset r_hold x_hold pulse(-30m 30m {t_cycle1-150n} 1n 1n 399n 800n)
 
 * METERS
-Vm_mirror x_hold x_mirror 0
-Vm_branch x_hold x_branch 0
-Vm_reference x_hold x_reference 0
+Vm_core x_hold x_core 0
 Vm_comparator x_hold x_comparator 0
-Vm_bucket x_hold x_bucket 0
 Vm_r r_hold r 0
 
 * COLUMN
 Xblocks vdd vdd_logic 0 v_reset v_image vref1 vref2
 + req1_l req2_l req3_l req4_l swap_l exchange_l steer_l orient_l select_m_l reset_l on_l decision
-+ x_mirror x_branch x_reference x_comparator x_bucket r column_blocks
++ x_core x_comparator r column_blocks
 
 * The figures are tenths of a femtocoulomb per cycle. Under the column decks' charge tolerance of 100 fC
 * single levels scatter by several femtocoulombs, so it is tightened here.
 .option chgtol=1e-15
 
 .tran 1n {t_stop} 0 20n
-.save i(vm_mirror) i(vm_branch) i(vm_reference) i(vm_comparator) i(vm_bucket) i(vm_r) v(xblocks.steer)
+.save i(vm_core) i(vm_comparator) i(vm_r) v(xblocks.steer)
 
 .control
 run
@@ -57,28 +54,19 @@ rusage all
 * CHARGE PER CYCLE
 * Each level is read over its last four cycles, two of each decision, as charge delivered into x.
 let levels = vector(6) * 0.1 + 0.4
-let q_mirror = vector(6)
-let q_branch = vector(6)
-let q_reference = vector(6)
+let q_core = vector(6)
 let q_comparator = vector(6)
-let q_bucket = vector(6)
 let q_r = vector(6)
 let ones = vector(6)
 let index = 0
 while index < 6
   let from = 2.5u + (index * 8 + 4) * 400n
   let to = from + 1.6u
-  meas tran qa integ i(vm_mirror) from=$&from to=$&to
-  meas tran qb integ i(vm_branch) from=$&from to=$&to
-  meas tran qc integ i(vm_reference) from=$&from to=$&to
+  meas tran qa integ i(vm_core) from=$&from to=$&to
   meas tran qd integ i(vm_comparator) from=$&from to=$&to
-  meas tran qe integ i(vm_bucket) from=$&from to=$&to
   meas tran qf integ i(vm_r) from=$&from to=$&to
-  let q_mirror[index] = -qa / 4 * 1e15
-  let q_branch[index] = -qb / 4 * 1e15
-  let q_reference[index] = -qc / 4 * 1e15
+  let q_core[index] = -qa / 4 * 1e15
   let q_comparator[index] = -qd / 4 * 1e15
-  let q_bucket[index] = -qe / 4 * 1e15
   let q_r[index] = -qf / 4 * 1e15
   let ones[index] = 0
   let cycle = 0
@@ -90,43 +78,34 @@ while index < 6
   end
   let index = index + 1
 end
-let q_total = q_mirror + q_branch + q_reference + q_comparator + q_bucket
+let q_total = q_core + q_comparator
 
 * SLOPES
 * Least-squares slope over 0.4 to 0.9 V, and the local slope between each pair of levels, in fC per volt
-* per cycle. g_total is the total slope over the 2.1 pF bucket. x rests near vb, so the local slopes
+* per cycle. g_total is the total slope over the 2.7 pF bucket. x rests near vb, so the local slopes
 * next to vb are the ones that matter.
 let dx = levels - mean(levels)
 let sxx = mean(dx * dx)
-let s_mirror = mean(dx * q_mirror) / sxx
-let s_branch = mean(dx * q_branch) / sxx
-let s_reference = mean(dx * q_reference) / sxx
+let s_core = mean(dx * q_core) / sxx
 let s_comparator = mean(dx * q_comparator) / sxx
-let s_bucket = mean(dx * q_bucket) / sxx
 let s_r = mean(dx * q_r) / sxx
 let s_total = mean(dx * q_total) / sxx
-let g_total = s_total / 2100
+let g_total = s_total / 2700
 
-echo "slope_mirror_fc_per_v = $&s_mirror"
-echo "slope_branch_fc_per_v = $&s_branch"
-echo "slope_reference_fc_per_v = $&s_reference"
+echo "slope_core_fc_per_v = $&s_core"
 echo "slope_comparator_fc_per_v = $&s_comparator"
-echo "slope_bucket_fc_per_v = $&s_bucket"
 echo "slope_r_fc_per_v = $&s_r"
 echo "slope_total_fc_per_v = $&s_total"
 echo "g_total = $&g_total"
 let index = 0
 while index < 6
   let level_mv = levels[index] * 1000
-  let qm = q_mirror[index]
-  let qb = q_branch[index]
-  let qc = q_reference[index]
+  let qa = q_core[index]
   let qd = q_comparator[index]
-  let qe = q_bucket[index]
   let qf = q_r[index]
   let qt = q_total[index]
   let d = ones[index]
-  echo "x_$&level_mv ones $&d mirror $&qm branch $&qb reference $&qc comparator $&qd bucket $&qe total $&qt r $&qf"
+  echo "x_$&level_mv ones $&d core $&qa comparator $&qd total $&qt r $&qf"
   let index = index + 1
 end
 let index = 0

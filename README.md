@@ -1,17 +1,19 @@
 # olesum
 
-olesum is a column-parallel incremental delta-sigma converter for a CMOS image sensor in SKY130. One column turns a pixel's reset and signal levels into a signed count whose offset and gain hold no transistor threshold. Each input branch precharges a 50 fF MIM capacitor to VDD and lets it discharge through a PMOS source follower until the follower cuts off, so each packet is C (VDD - V - Vth). The two input paths swap halfway through the conversion, which cancels both follower thresholds. The reference path has four such units of C_REF = 1.15 C. Two drain into x and carry the decision: they sample VREF2 when d = 1 and VREF1 otherwise, so the feedback step is C_REF (VREF1 - VREF2) for either sign and holds no reference threshold. The other two drain into the mirror input with the same charge in every cycle, which balances the first two at zero input. The mirror's pair and its standing sources swap roles from cycle to cycle in a fixed sequence, which cancels their mismatch over each half. The count is M = N (V_RESET - V_IMAGE) / ((VREF1 - VREF2) C_REF / C), so the range follows the reference span and no PGA is needed. The product mode is N = 1024 cycles at 10 MHz, about 10 bits.
+olesum is a column-parallel incremental delta-sigma converter for a CMOS image sensor in SKY130. One column turns a pixel's reset and signal levels into a signed count whose offset and gain hold no transistor threshold. Each input branch precharges a MIM capacitor of about 53 fF with its wiring to VDD and lets it discharge through a PMOS source follower until the follower cuts off, so each packet is C (VDD - V - Vth). The two input paths swap halfway through the conversion, which cancels both follower thresholds. The reference path has four such units of C_REF = 1.15 C. Two drain into x and carry the decision: they sample VREF2 when d = 1 and VREF1 otherwise, so the feedback step is C_REF (VREF1 - VREF2) for either sign and holds no reference threshold. The other two drain into the mirror input with the same charge in every cycle, which balances the first two at zero input. The mirror's pair and its standing sources swap roles from cycle to cycle in a fixed sequence, which cancels their mismatch over each half. The count is M = N (V_RESET - V_IMAGE) / ((VREF1 - VREF2) C_REF / C), so the range follows the reference span and no PGA is needed. The product mode is N = 1024 cycles at 10 MHz, about 10 bits.
 
 ```
- v_reset ──┐            gate_l ── input_branch L ── mirror_in ──► mirror (NMOS cascode, ──┐ sinks k x in
+ v_reset ──┐            gate_l ── input_branch L* ─ mirror_in ──► mirror* (NMOS cascode,─┐ sinks k x in
  v_image ──┴ path_swap ─┤                                 ▲        pair exchanged by orient) ▼
-                        gate_r ── input_branch R ─────────┼──────────────────────────► x ─┐ bucket:
- vref1, vref2 ── reference_path ── Ma, Mb (fixed) ────────┘                            ▲   │ Ca, Cb exchanged
+                        gate_r ── input_branch R* ────────┼──────────────────────────► x ─┐ bucket*:
+ vref1, vref2 ── reference_path* ─ Ma, Mb (fixed) ────────┘                            ▲   │ Ca, Cb exchanged
                                 └─ X1, X2 (VREF2 if d, else VREF1) ────────────────────┘   │ at the swap
                                                                                    r ◄─────┘
  clk, pd, soc ──► olesum_control ◄── level_down ◄── comparator (x against r)
                       │ phase_req[4], swap, exchange, steer, orient, select_m, bucket_reset, analog_on
                       └──► level_up ──► nonoverlap ──► phi1..phi4, complements, strobe (3.3 V)
+
+ * drawn as one cell, core (layout/core.tcl), and simulated from its extracted netlist
 ```
 
 ## Results
@@ -48,6 +50,7 @@ The conversion decks force simulator time points every 0.5 ns across the compara
 On a machine of the project's kind (the chip image, with ngspice, Icarus, Yosys, signoff and the sky130A kit under `PDK_ROOT`):
 
 ```
+make layout       # draws the core in Magic: build/gds/core.gds
 make convert      # one 128-cycle conversion at the typical corner: prints count, estimate and error
 make -j3 tight    # typical mismatch and linearity under the column's and under tight tolerances, outside CI (about 2.5 h)
 make crossings    # the block benches at the standard corners and at the crossings of the ranges, outside CI
@@ -64,30 +67,33 @@ bash .ci/run      # installs what is missing, builds the logic, runs the tests a
 
 | Path | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit for each block, and `column.spice`, which connects them |
+| `cells/` | one hand-written SPICE subcircuit for each block, `core.spice`, the drawn core that holds four of them, and `column.spice`, which connects them |
+| `layout/` | the Magic Tcl script of the core (`core.tcl`) and the procs of its cells: capacitor array, input branch and reference units, mirror |
 | `rtl/olesum_control.sv` | conversion control (phases, cycle count, swap, exchange, up/down count) |
 | `benches/` | ngspice decks for the locked benches; `benches/blocks/` holds one bench for each block, and `benches/common/` the column, control, sources and strobe time points that the decks share |
 | `olesum/` | the estimate: reads the bucket nodes and decisions of a run and prints the input-referred figures |
-| `scripts/` | synthesis of the control to sky130_fd_sc_hd and its transistor-level netlist, and the charge-level loop model (`loop_model.py`) |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `scripts/` | synthesis of the control to sky130_fd_sc_hd and its transistor-level netlist, the charge-level loop model (`loop_model.py`) and the layout picture (`layout_png.py`) |
+| `signoff/` | the sign-off configurations of the column (`olesum.toml`) and of the drawn core (`core.toml`), the copies of the locked limits and the pending list |
 | `benches/crossings.toml` | the sign-off configuration with the crossing corners added, run by `make crossings` and never by CI |
 | `tests/` | pytest cases of the estimate, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes, the block runs at the crossings of the specification's ranges, the numerical check, the loop model's note on the mirror exchange, the input range note and the product-mode runs |
+| `doc/` | the design review table, the design failure notes, the block runs at the crossings of the specification's ranges, the numerical check, the loop model's note on the mirror exchange, the input range note, the product-mode runs and the drawn core |
 
 ## Blocks
 
 | Block | Content |
 |---|---|
-| input_branch | 50 fF MIM, precharge PMOS, transfer gate, PMOS follower 4/2 with its body on its source |
-| reference_path | four units like the input branch with 1.15 C capacitors and VREF1 and VREF2 sampling switches on the follower gate: X1 and X2 on x, Ma and Mb on mirror_in, and two NOR gates that make the precharge (phi1 or phi3) and transfer (phi2 or phi4) drives of all four |
+| input_branch | MIM of 4.29 um (about 53 fF with its extracted wiring), precharge PMOS, transfer gate, PMOS follower 4/2 with its body on its source |
+| reference_path | four units like the input branch with 1.15 C capacitors (4.68 um MIM, sized with the extracted top-plate wiring) and VREF1 and VREF2 sampling switches on the follower gate: X1 and X2 on x, Ma and Mb on mirror_in, and two NOR gates that make the precharge (phi1 or phi3) and transfer (phi2 or phi4) drives of all four |
 | path_swap | four transmission gates that exchange V_RESET and V_IMAGE between the follower gates |
-| mirror | wide-swing cascoded NMOS mirror (18/2 pair and 10/1 cascodes, each in two fingers) with long PMOS standing sources into both sides through PMOS cascodes; four NMOS switches on the tail nodes and four PMOS switches on the sources exchange the pair and the sources by orient |
-| bucket | two buckets of 42 separate 50 fF units, NMOS exchange and reset switches |
+| mirror | wide-swing cascoded NMOS mirror (18/2 pair in eight common-centroid fingers, 10/1 cascodes in two) with long PMOS standing sources into both sides through PMOS cascodes; four NMOS switches on the tail nodes and four PMOS switches on the sources exchange the pair and the sources by orient |
+| bucket | two buckets of 54 separate 50 fF units (2.7 pF), NMOS exchange and reset switches |
 | bias | long PMOS stacks with their gates on a rail, NMOS diodes for vcasc (about 1.45 V) and vb, a six-unit follower for vb |
 | comparator | PMOS-input StrongARM with a NOR latch |
 | nonoverlap | four-phase NOR ring at 3.3 V fed back from its final drivers, strobe timer |
 | level_up | cross-coupled PMOS with thick NMOS pull-downs and a thin input inverter |
 | level_down | thick inverter on vdd_logic followed by a thin inverter |
+
+The input branches, the reference path, the mirror and the buckets are drawn together as one cell, `core`, by `layout/core.tcl` from the kit's device generators: a band of transistor cells between two blocks of the common-centroid capacitor array (drawn core note). The core, and so the column, is 24.9 um wide and 395.12 um tall. Every row of the column runs on its extracted netlist, and `signoff/core.toml` holds the core's own gain row with its DRC and LVS.
 
 The input branches precharge in phi1 and transfer in phi2. The reference units precharge in phi1 and phi3 and transfer in phi2 and phi4, each into its own drain. X1 and X2 take VREF2 in phi2 when d = 1 and VREF1 otherwise, and VREF1 in phi4, so their source nodes start the next phi2 from the same state whatever the decisions before it. Ma takes VREF1 in both transfers, and Mb VREF1 in phi2 and VREF2 in phi4, so the mirror carries the same reference charge in every cycle. steer (for X1 and X2) rises on the falling clock edge in phi1 and falls on the falling clock edge in phi3, and select_m (for Mb) does the reverse in every cycle, so every gate that moves does so with its transfer gate closed, 50 ns away from any phase edge. orient changes on the clock edge that starts phi1, with the exchange, and runs the same sequence in both halves, the Thue-Morse sequence of N/4 cycles and its mirror image, so each half holds as many cycles of each orientation. The mirror and the buckets settle in phi3 and phi4 before the strobe.
 
