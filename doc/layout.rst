@@ -80,7 +80,7 @@ The feeds from the rest of the column to these pads are not drawn.
 Extracted capacitance
 ---------------------
 
-Magic extracts capacitance only (``parasitics = "c"``). The figures are the sums of each net's extracted wiring capacitance to all other nets, from ``signoff extract signoff/core.toml core`` on the committed scripts. Junction capacitance comes on top, through the device parameters.
+Magic extracts capacitance only (``parasitics = "c"``). The figures are the sums of each net's extracted wiring capacitance to all other nets, from ``signoff extract signoff/core.toml core`` on the scripts of commit ce7af04. Junction capacitance comes on top, through the device parameters.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ Magic extracts capacitance only (``parasitics = "c"``). The figures are the sums
      -
 
 The top-plate wiring of about 12 fF is a quarter of C. With the capacitors of the schematic (4.85 um input, 5.24 um reference) it lowered the ratio of the reference to the input packets, and the core's gain read +2.7 to +4.0 % against the ratio of 1.15 that the estimate takes.
-The packet capacitors are now sized with the wiring included: 4.29 um for L and R, so that C stays about 53 fF, and 4.68 um for the reference units, which brings the core's gain within 0.5 % at every corner.
+The packet capacitors are now sized with the wiring included: 4.29 um for L and R, so that C stays about 53 fF, and 4.68 um for the reference units, which brings the core's gain error to 0.001 / 0.28 / 0.03 % (typical / slow / fast, clean-clone CI run of ce7af04).
 The offset sigma at fast met its limit on the extracted core only with larger buckets (design failure notes), so each bucket holds 54 units instead of 42.
 
 The n-well of a follower is extracted as wiring on its source net, but Magic does not extract the n-well to substrate junction as a diode, so the 7 fF estimate of the schematic is gone and nothing stands in for its voltage dependence.

@@ -18,30 +18,33 @@ olesum is a column-parallel incremental delta-sigma converter for a CMOS image s
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), measured by `signoff run signoff/olesum.toml` in the clean-clone run of `.ci/run` on 2026-12-22 at commit defeaad. That run took 46 minutes 20 seconds on 8 cores and 12,078 s of ngspice time, the longest run a 1,992 s wake-up run, and its planted fault was caught by the sleep current row. Four reference path block runs shared the machine with its last 25 minutes, when only its three wake-up runs were left. Every figure but the sleep current repeats the `signoff sim` runs made before it on the same cells. Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
+Every figure of the extracted column comes from `signoff run` in the clean-clone run of `.ci/run` on 2026-12-22 at commit ce7af04, in which the core (both input branches, the reference path, the mirror and the buckets) was simulated from its extracted netlist and every other block from its schematic. Signoff labels these figures "schematic" in its table, because the column is not drawn whole. The schematic column is the clean-clone run of commit defeaad, before the core was drawn. The run of ce7af04 took 50 minutes 46 seconds on 8 cores and 13,207 s of ngspice time, the longest run a 2,028 s wake-up run, and both planted faults were caught (the sleep current row and the core's gain row). Corners are typical (tt, 3.3 V, 25 C), slow (ss, 2.97 V, -20 C, high R and C) and fast (ff, 3.63 V, 85 C, low R and C). Mismatch rows take 16 fixed-seed samples at each corner.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Convert error, 128 cycles, 0.5 V (mV) | 10 at typical, 15 at every corner | 1.19 | 2.54 | 1.28 | met |
-| Offset sigma, 32 cycles (mV) | 1.0 | 0.47 | 0.53 | 0.61 | met |
-| Offset sigma, stretch (mV) | 0.5 | 0.47 | 0.53 | 0.61 | stretch, met at typical |
-| Gain sigma over mean, same run | 0.015 | 0.0021 | 0.0010 | 0.0020 | met |
-| Input range: drift over headroom, 3-sigma | within +-0.48 | -0.30 | -0.26 | -0.39 | met |
-| INL, five levels over 1.0 V, 32 cycles (mV) | 2.0 at typical | 0.37 | | | met |
-| Wake-up, 2 us after release (mV) | 1.0 | 0.30 | 0.21 | 0.007 | met |
-| Wake-up, 1 us after release, stretch (mV) | 1.0 | 0.29 | 0.13 | 0.17 | stretch, met |
-| Active power, both supplies (uW) | 100 at typical | 57.6 | | | met |
-| Power-down current, both supplies (uA) | 2 at fast and 85 C | | | 0.44 | met |
-| DNL and missing codes at N = 1024, model gain | | | | | model not built, pending |
-| Control bench, reset test, flow | | | | | not built, pending |
+| Row | Limit | Schematic (defeaad), typical / slow / fast | Extracted core (ce7af04), typical / slow / fast | Status |
+|---|---|---|---|---|
+| Convert error, 128 cycles, 0.5 V (mV) | 10 at typical, 15 at every corner | 1.19 / 2.54 / 1.28 | 4.52 / 5.87 / 6.74 | met |
+| Offset sigma, 32 cycles (mV) | 1.0 | 0.47 / 0.53 / 0.61 | 0.46 / 0.45 / 0.66 | met |
+| Offset sigma, stretch (mV) | 0.5 | 0.47 / 0.53 / 0.61 | 0.46 / 0.45 / 0.66 | stretch, met at typical and slow |
+| Gain sigma over mean, same run | 0.015 | 0.0021 / 0.0010 / 0.0020 | 0.0016 / 0.0010 / 0.0021 | met |
+| Input range: drift over headroom, 3-sigma | within +-0.48 | -0.30 / -0.26 / -0.39 | -0.16 / -0.15 / -0.20 | met |
+| INL, five levels over 1.0 V, 32 cycles (mV) | 2.0 at typical | 0.37 | 1.01 | met |
+| Wake-up, 2 us after release (mV) | 1.0 | 0.30 / 0.21 / 0.007 | 0.35 / 0.19 / 0.16 | met |
+| Wake-up, 1 us after release, stretch (mV) | 1.0 | 0.29 / 0.13 / 0.17 | 0.10 / 0.36 / 0.39 | stretch, met |
+| Active power, both supplies (uW) | 100 at typical | 57.6 | 64.5 | met |
+| Power-down current, both supplies (uA) | 2 at fast and 85 C | 0.44 | 0.44 | met |
+| Core gain error, reference difference against input slope (%) | 2.0 | 0.63 / 0.15 / 0.22 | 0.001 / 0.28 / 0.03 | met |
+| DNL and missing codes at N = 1024, model gain | | | | model not built, pending |
+| Control bench, reset test, flow | | | | not built, pending |
 
-The input range row is the project's own: the drift that every cycle adds whatever the input, in volts of input, over the headroom of the feedback range (1.38 V) above the 1.0 V input range. Its mean, RMS and largest magnitude at each corner are -0.032 / 0.041 / -0.085 V at typical, -0.025 / 0.035 / -0.075 V at slow and -0.060 / 0.066 / -0.118 V at fast, so the headroom is 9.1, 10.9 and 5.7 times the RMS (input range note). `make drift` prints them after each CI run.
+The core is 24.9 um wide and 395.12 um tall, and its extracted wiring adds up to 1,128 fF, of which 22.7 fF stays on x and 1.9 fF on r (drawn core note). The drawn core made the capacitors change: the packet capacitors are sized with their 12 fF of top-plate wiring, and each bucket grew from 42 to 54 units, because the larger packets first made the offset at fast depend on the bucket state at the exchange (design failure notes). The convert error grew from 1 to 3 mV to 4.5 to 6.7 mV, since the mean gain of the extracted column is about 1 % low while the core's own gain is within 0.3 %, and the mean offset is -1.5 to -2.6 mV. The schematic figures of the core's gain row come from the core bench run with `--schematic` on the cells of 0c262d5, with their estimated wire loads, before the core was drawn.
 
-The product mode was run on transistors by `make product` (product-mode note): 1024-cycle conversions of 1.0 V at the three corners and on the fast mismatch sample with the largest drift all track, lie within 3 mV of their 128-cycle twins and read 1.98 / 0.77 / 3.69 mV and 1.63 mV off.
+The input range row is the project's own: the drift that every cycle adds whatever the input, in volts of input, over the headroom of the feedback range (about 1.40 V on the extracted core) above the 1.0 V input range. On the extracted core its mean, RMS and largest magnitude at each corner are -0.014 / 0.021 / -0.034 V at typical, -0.011 / 0.019 / -0.030 V at slow and -0.038 / 0.040 / -0.058 V at fast, so the headroom is 18.8, 20.5 and 9.9 times the RMS (input range note). `make drift` prints them after each CI run.
+
+The product mode was run on transistors by `make product` (product-mode note) on the schematic cells of 51def89, and has not been rerun on the drawn core: 1024-cycle conversions of 1.0 V at the three corners and on the fast mismatch sample with the largest drift all track, lie within 3 mV of their 128-cycle twins and read 1.98 / 0.77 / 3.69 mV and 1.63 mV off.
 
 The wake-up conversions start from buckets discharged to ground, as after a long standby, and the wake-up deck runs at chgtol 1e-15, because under the column's chgtol of 1e-13 the difference of two single conversions moved by up to 1.2 mV with the step control alone (design failure notes). The power deck limits its step to 0.5 ns, because the synthesised control at transistor level lost its phase sequence under longer steps. At 0.25 ns the same run reads 54.9 uW.
 
-Every figure above comes from a schematic netlist: the blocks are hand-written SPICE with estimated junction, wire and bottom-plate loads, and nothing is drawn or extracted yet. What is not met yet stands in `signoff/pending` with its value and reason. Among them are the exchange loss, the numerical check (not yet rerun on this column), the CI time, the settling of vcasc at the fast, hot, low-supply crossing, the charge into x against V(x) (up to 5.6 fC/V at fast against 2.1 fC/V, while the offset rows hold), and the comparison of one conversion's decisions under the column's and under tight tolerances.
+The blocks outside the core are hand-written SPICE with estimated junction and wire loads. What is not met yet stands in `signoff/pending` with its value and reason. Among them are the exchange loss, the numerical check (not yet rerun on this column), the CI time (50 min 46 s against 45), the settling of vcasc at the fast, hot, low-supply crossing, the charge into x against V(x) (not rerun on the drawn core), and the comparison of one conversion's decisions under the column's and under tight tolerances.
 
 The conversion decks force simulator time points every 0.5 ns across the comparator's strobe and every 1 ns from there to the clock edge where the control registers the decision. Without them, under the column's tolerances, the comparator decided a 2 mV input by chance, and at fast the latch lost its state in one long step before the register sampled it (design failure notes, and the comparator bench under the column's time steps in `benches/blocks/comparator_steps.sp`).
 
