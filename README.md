@@ -1,6 +1,6 @@
 # olesum
 
-olesum is a column-parallel incremental delta-sigma converter for a CMOS image sensor in SKY130. One column turns a pixel's reset and signal levels into a signed count whose offset and gain hold no transistor threshold. Each input branch precharges a MIM capacitor of about 53 fF with its wiring to VDD and lets it discharge through a PMOS source follower until the follower cuts off, so each packet is C (VDD - V - Vth). The two input paths swap halfway through the conversion, which cancels both follower thresholds. The reference path has four such units of C_REF = 1.15 C. Two drain into x and carry the decision: they sample VREF2 when d = 1 and VREF1 otherwise, so the feedback step is C_REF (VREF1 - VREF2) for either sign and holds no reference threshold. The other two drain into the mirror input with the same charge in every cycle, which balances the first two at zero input. The mirror's pair and its standing sources swap roles from cycle to cycle in a fixed sequence, which cancels their mismatch over each half. The count is M = N (V_RESET - V_IMAGE) / ((VREF1 - VREF2) C_REF / C), so the range follows the reference span and no PGA is needed. The product mode is N = 1024 cycles at 10 MHz, about 10 bits.
+olesum is a column-parallel incremental delta-sigma converter for a CMOS image sensor in SKY130. One column turns a pixel's reset and signal levels into a signed count whose offset and gain hold no transistor threshold. Each input branch precharges a MIM capacitor of about 53 fF with its wiring to VDD and lets it discharge through a PMOS source follower until the follower cuts off, so each packet is C (VDD - V - Vth). The two input paths swap halfway through the conversion, which cancels both follower thresholds. The reference path has four such units of C_REF = 1.15 C. Two drain into x and carry the decision: they sample VREF2 when d = 1 and VREF1 otherwise, so the feedback step is C_REF (VREF1 - VREF2) for either sign and holds no reference threshold. The other two drain into the mirror input with the same charge in every cycle, which balances the first two at zero input. The mirror's pair and its standing sources swap roles from cycle to cycle in a fixed sequence, which cancels their mismatch over each half. The count is M = N (V_RESET - V_IMAGE) / ((VREF1 - VREF2) C_REF / C), so the range follows the reference span and no PGA is needed. The control's count output holds M/2 (n1 - n2, the d = 1 decisions of the first half less those of the second). The product mode is N = 1024 cycles at 10 MHz, about 10 bits.
 
 ```
  v_reset ──┐            gate_l ── input_branch L* ─ mirror_in ──► mirror* (NMOS cascode,─┐ sinks k x in
@@ -106,4 +106,4 @@ The control runs in ngspice's d_cosim with Icarus in the conversion benches, and
 
 ## Estimate
 
-The estimate is E = M + B_N / D_v2 + B_0 / D_v1, with B = V(x) - V(r) read at the end of phi4, B_0 after the reset cycle and B_N after the last cycle. D_v of each half is a least-squares fit of that half's bucket steps to m_h + D_v (2d - 1) + e_h o, where o is the mirror's orientation read from the record, leaving out the swap and exchange cycles. The orientation term sums to zero over each half, but left out of the fit it would bias D_v. A half with no minority decision takes D_v from the zero-input conversion of the same run. The input-referred value is E (VREF1 - VREF2) (C_REF / C) / N, with the ratio given by the benches (``reference_ratio``). A record whose half holds an orientation sum other than zero fails. B_mid and B'_mid are read as well, and every conversion bench prints the exchange ratio -B'_mid / B_mid as a check of the bucket exchange.
+The estimate is E = 2 count + B_N / D_v2 + B_0 / D_v1, since M is twice the control's count output. B = V(x) - V(r) is read at the end of phi4, B_0 after the reset cycle and B_N after the last cycle. D_v of each half is a least-squares fit of that half's bucket steps to m_h + D_v (2d - 1) + e_h o, where o is the mirror's orientation read from the record, leaving out the swap and exchange cycles. The orientation term sums to zero over each half, but left out of the fit it would bias D_v. A half with no minority decision takes D_v from the zero-input conversion of the same run. The input-referred value is E (VREF1 - VREF2) (C_REF / C) / N, with the ratio given by the benches (``reference_ratio``). A record whose half holds an orientation sum other than zero fails. B_mid and B'_mid are read as well, and every conversion bench prints the exchange ratio -B'_mid / B_mid as a check of the bucket exchange.
